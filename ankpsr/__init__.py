@@ -1,0 +1,3 @@
+"""Sizing, layout and verification of the ankpsr analog blocks on IHP SG13G2."""
+
+__version__ = "0.1.0"

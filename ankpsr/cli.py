@@ -1,0 +1,55 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import handcalc
+from .sizing import SizingError, load_cascode_filter
+
+
+def _read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise handcalc.FigureError(f"{path}: cannot read: {error.strerror}") from None
+
+
+def handcalc_command(args):
+    sizing = load_cascode_filter(args.sizing)
+    op = handcalc.parse_sim(_read(args.op), "filter_op", args.corner)
+    ac = handcalc.parse_sim(_read(args.ac), "filter", args.corner)
+    hand = handcalc.cascode_filter_hand(sizing, op)
+    rows = handcalc.compare(hand, ac)
+
+    print(f"cascode_filter at {args.corner}: RF {hand['rf_ohm'] / 1e3:.1f} kOhm, "
+          f"CF {hand['cf_farad'] * 1e12:.2f} pF, gate node {hand['gate_farad'] * 1e12:.2f} pF")
+    print(f"{'figure':<16} {'hand':>12} {'simulated':>12} {'error':>9} {'limit':>9}  result")
+    for row in rows:
+        unit = "" if row["kind"] == "ratio" else " dB"
+        error = f"{row['error'] * 100:.1f} %" if row["kind"] == "ratio" else f"{row['error']:.2f} dB"
+        limit = f"{row['limit'] * 100:.0f} %" if row["kind"] == "ratio" else f"{row['limit']:.1f} dB"
+        print(f"{row['figure']:<16} {row['hand']:>12.5g} {row['sim']:>12.5g} {error:>9} {limit:>9}  "
+              f"{'agrees' if row['ok'] else 'DISAGREES'}{unit and ''}")
+    return 0 if all(row["ok"] for row in rows) else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ankpsr")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("handcalc", help="cascode_filter bench against the hand calculation")
+    check.add_argument("--sizing", default="layout/cascode_filter.toml")
+    check.add_argument("--op", required=True, help="signoff sim output of bench filter_op")
+    check.add_argument("--ac", required=True, help="signoff sim output of bench filter")
+    check.add_argument("--corner", default="tt")
+    check.set_defaults(run=handcalc_command)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (SizingError, handcalc.FigureError) as error:
+        print(f"ankpsr: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+import math
+
+import pytest
+
+from ankpsr import handcalc as h
+from ankpsr.sizing import load_cascode_filter
+
+OP = ("filter_op tt: vbst_v=2.34, id_a=0.01, gm_s=0.1653, gmb_s=0.024083, gds_s=0.027763, "
+      "cgs_f=8.4353e-12, cgd_f=8.1918e-13, cgb_f=1.4105e-12, cgsol_f=3.4792e-12, "
+      "cgdol_f=3.4667e-12, vdss_v=0.13689, vds_v=0.1, vg_v=2.34")
+
+
+# FORMULAS AGAINST HAND VALUES
+def test_article_corner():
+    # 700 kOhm and 70 pF of the supply-ripple article give 3.25 kHz, which it rounds to 3 kHz
+    assert h.rc_pole_hz(700e3, 70e-12) == pytest.approx(3248.06, abs=0.01)
+
+
+def test_rc_pole():
+    assert h.rc_pole_hz(1e5, 1e-9) == pytest.approx(1e6 / (2 * math.pi * 100), rel=1e-12)
+
+
+def test_rhigh():
+    # 1360 * 70 / 0.42 + 2 * 80 / 0.5
+    assert h.rhigh_ohm(0.5, 70.0) == pytest.approx(226666.67 + 320.0, rel=1e-6)
+
+
+def test_rhigh_no_body():
+    assert h.rhigh_ohm(0.081, 1.0) > 0
+    with pytest.raises(h.FigureError):
+        h.rhigh_ohm(0.08, 1.0)
+
+
+def test_cmim():
+    assert h.cmim_farad(68.0, 68.0, 10) == pytest.approx(69.36e-12, rel=1e-9)
+    with pytest.raises(h.FigureError):
+        h.cmim_farad(68.0, 68.0, 0)
+
+
+def test_follower():
+    assert h.follower_floor(0.1, 0.02, 0.03) == pytest.approx(0.2)
+    assert h.follower_gain(0.1, 0.02, 0.03) == pytest.approx(2 / 3)
+
+
+def test_gate_load_bootstraps_cgs_only():
+    assert h.gate_load_farad(10e-12, 4e-12, 1e-12, 0.5e-12, 0.75) == pytest.approx(12.5e-12)
+
+
+def test_db():
+    assert h.db(0.1) == pytest.approx(-20.0)
+    with pytest.raises(h.FigureError):
+        h.db(0.0)
+
+
+# SIM OUTPUT
+def test_parse():
+    figures = h.parse_sim("noise\n" + OP + "\nNot a sign-off.\n", "filter_op", "tt")
+    assert figures["gm_s"] == pytest.approx(0.1653)
+    assert figures["cgdol_f"] == pytest.approx(3.4667e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no line"),
+    (OP.replace("filter_op tt", "filter_op ss_cold"), "no line"),
+    (OP + "\n" + OP, "twice"),
+    (OP.replace("gm_s=0.1653", "gm_s=none"), "cannot read"),
+    (OP.replace("gm_s=0.1653", "gm_s=0.1653V"), "cannot read"),
+    (OP.replace("gm_s=0.1653", "gm_s"), "cannot read"),
+    (OP + ", gm_s=1", "twice"),
+])
+def test_parse_rejects(text, message):
+    with pytest.raises(h.FigureError, match=message):
+        h.parse_sim(text, "filter_op", "tt")
+
+
+def test_hand_needs_every_figure():
+    op = h.parse_sim(OP.replace(", cgdol_f=3.4667e-12", ""), "filter_op", "tt")
+    with pytest.raises(h.FigureError, match="cgdol_f"):
+        h.cascode_filter_hand(load_cascode_filter("layout/cascode_filter.toml"), op)
+
+
+# COMPARISON LIMITS
+def test_compare_just_inside_and_past():
+    hand = {"rf_pole_hz": 10000.0, "vint_vin_10_db": -18.0}
+    inside = h.compare(hand, {"rf_pole_hz": 11490.0, "vint_vin_10_db": -17.01})
+    assert all(row["ok"] for row in inside)
+    high = h.compare(hand, {"rf_pole_hz": 11510.0, "vint_vin_10_db": -18.0})
+    low = h.compare(hand, {"rf_pole_hz": 8490.0, "vint_vin_10_db": -18.0})
+    level = h.compare(hand, {"rf_pole_hz": 10000.0, "vint_vin_10_db": -16.99})
+    assert not high[0]["ok"] and not low[0]["ok"] and high[1]["ok"]
+    assert level[0]["ok"] and not level[1]["ok"]
+
+
+def test_compare_catches_factor_two_and_sign():
+    hand = {"rf_pole_hz": 10000.0, "vint_vin_10_db": -18.0}
+    assert not h.compare(hand, {"rf_pole_hz": 20000.0, "vint_vin_10_db": -18.0})[0]["ok"]
+    assert not h.compare(hand, {"rf_pole_hz": 10000.0, "vint_vin_10_db": -12.0})[1]["ok"]
+    assert not h.compare(hand, {"rf_pole_hz": 10000.0, "vint_vin_10_db": 18.0})[1]["ok"]
+
+
+def test_compare_missing_figure():
+    with pytest.raises(h.FigureError, match="rf_pole_hz"):
+        h.compare({"rf_pole_hz": 1.0, "vint_vin_10_db": 1.0}, {"vint_vin_10_db": 1.0})
