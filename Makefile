@@ -9,7 +9,7 @@ export KLAYOUT_PATH
 CELLS := cascode_filter
 SIZING := layout/cascode_filter.toml
 
-.PHONY: all gds netlist drc test signoff clean
+.PHONY: all gds netlist views drc test signoff clean
 
 all: gds netlist
 
@@ -21,14 +21,28 @@ build/gds/cascode_filter.gds: ankpsr/layout/cascode_filter.py ankpsr/sizing.py $
 	klayout -zz -r ankpsr/layout/cascode_filter.py -rd sizing=$(SIZING) -rd out=$@
 
 # SCHEMATIC AND NETLIST
-netlist:
-	$(PYTHON) -m ankpsr.schematic render $(SIZING) xschem/cascode_filter.sch
-	$(PYTHON) -m ankpsr.schematic netlist xschem/cascode_filter.sch build/netlist/cascode_filter.spice
+netlist: build/netlist/cascode_filter.spice
+
+build/netlist/cascode_filter.spice: $(SIZING) templates/cascode_filter.sch.j2 xschem/cascode_filter.sym ankpsr/schematic.py ankpsr/sizing.py
+	@mkdir -p build/xschem
+	cp xschem/cascode_filter.sym build/xschem/cascode_filter.sym
+	$(PYTHON) -m ankpsr.schematic render $(SIZING) build/xschem/cascode_filter.sch
+	$(PYTHON) -m ankpsr.schematic netlist build/xschem/cascode_filter.sch $@ --as xschem/cascode_filter.sch
+
+# Committed views; signoff's rebuilt check compares them with the build.
+views: netlist
+	cp build/xschem/cascode_filter.sch xschem/cascode_filter.sch
 	cp build/netlist/cascode_filter.spice netlist/cascode_filter.spice
 
 # KIT DRC WHILE DRAWING
 drc: gds
-	@echo "drc: not written yet"; false
+	@status=0; for cell in $(CELLS); do \
+	  rm -rf build/drc/$$cell; mkdir -p build/drc/$$cell; \
+	  echo "drc: $$cell, log in build/drc/$$cell/run_drc.out"; \
+	  $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --path=build/gds/$$cell.gds --topcell=$$cell \
+	    --run_dir=build/drc/$$cell --mp=1 --density_thr=2 --no_density > build/drc/$$cell/run_drc.out 2>&1 || status=1; \
+	  $(PYTHON) -m ankpsr.layout.drc_report build/drc/$$cell/$${cell}_$${cell}_full.lyrdb $$cell || status=1; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,3 +52,21 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# CELL RUN RECORDS
+# Each record starts with the command that wrote it; doc/cascode_filter.rst cites them.
+FILTER_RUNS := runs/cascode_filter
+SIM = signoff sim signoff/ldo_cascode.toml
+
+.PHONY: filter-runs handcalc
+filter-runs: all
+	@mkdir -p $(FILTER_RUNS)
+	{ echo "# $(SIM) filter_op --schematic"; $(SIM) filter_op --schematic; } > $(FILTER_RUNS)/filter_op_schematic.txt
+	{ echo "# $(SIM) filter --schematic"; $(SIM) filter --schematic; } > $(FILTER_RUNS)/filter_schematic.txt
+	{ echo "# $(SIM) filter"; $(SIM) filter; } > $(FILTER_RUNS)/filter_extracted.txt
+	$(MAKE) handcalc
+
+handcalc:
+	{ echo "# ankpsr handcalc --op $(FILTER_RUNS)/filter_op_schematic.txt --ac $(FILTER_RUNS)/filter_extracted.txt"; \
+	  $(PYTHON) -m ankpsr handcalc --op $(FILTER_RUNS)/filter_op_schematic.txt --ac $(FILTER_RUNS)/filter_extracted.txt; } \
+	  > $(FILTER_RUNS)/handcalc_tt.txt; status=$$?; cat $(FILTER_RUNS)/handcalc_tt.txt; exit $$status

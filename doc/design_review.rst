@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of ``ldo_cascode`` was reviewed by reading and hand calculation before any design work, and again later by a second reading of the plan and the specification. Each finding is kept here with its failing case, its severity, the fix taken, and the test, run or pending row that covers it. A row that names a pending item is not covered yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A shunt clamp limited the pump to about 1 pF of flying capacitance, so with RF shorted the pump's own 100 kOhm still filtered VG and the PSRR row moved by less than 1 dB. The short_filter_resistor fault could not fail a correct design.
+     - high
+     - A stiff pump (two 20 pF flying capacitors in antiphase, about 2.5 kOhm) with VSW folded back and no clamp. With RF shorted the front end at 1 MHz falls from about -12 dB to about -3 dB.
+     - Pending ``ankpsr:fault:short_filter_resistor`` (needs the psrr bench) and ``ankpsr:model`` (the RF-shorted curve). The filter corner of the built cell is printed at every corner by row ``filter_corner`` (bench ``filter``).
+   * - 2
+     - At ss_hot_fastrc, 1.5 V and 10 mA the pass device and the wiring take 290 to 320 mV of the 264 mV headroom, and only the PSRR row shows it.
+     - high
+     - Pass device sized at ss and 125 C, wiring budgeted at 125 C (1.8 Ohm at 27 C), extraction with ``parasitics = "rc"``, and our own report of the VIN to VOUT series resistance.
+     - ``cascode_filter`` is extracted with ``parasitics = "rc"``. The rest is pending (``ankpsr:core``, ``ankpsr:whole_layout``).
+   * - 3
+     - The CGD path and the gds path reach VINT in phase, so the front end gives only 11.5 to 15.5 dB at 1 MHz, and a PMOS pass device in triode cannot supply the remaining loop gain.
+     - high
+     - PSRR budget as a phasor sum, at least 29 dB of loop gain at 1 MHz, and a choice among three pass-device candidates by analysis.
+     - The front end of the built cell is measured at every corner by bench ``filter`` (row ``filter_line_1meg``, doc/cascode_filter.rst). The candidates and spec:psrr are pending (``ankpsr:model``, ``ankpsr:core``).
+   * - 4
+     - A 10 MHz loop follows the 0.1 to 10 mA ramp with at least 125 mV of error into 200 pF.
+     - high
+     - Crossover of at least 18 MHz at 0.1 mA and the lowest COUT, pass-gate slew within 10 ns, amplifier current taken at 0.7 uA.
+     - Pending ``ldo_cascode:spec:undershoot`` and ``ankpsr:model``.
+   * - 5
+     - No bench started from VIN = 0, and IBIAS was the only bias, so a zero-current state and a slow VG ramp went unseen.
+     - high
+     - A start-up bench from VIN = 0 for 130 us with the real pump, a start-up path for the pump bias, the pass device held off until IBIAS is present, the bandgap on VIN, a system bench.
+     - Pending ``ldo_cascode:spec:startup``, ``ldo_cascode:spec:startup_peak``, ``ankpsr:pump``, ``ankpsr:bandgap``.
+   * - 6
+     - At 0 mA the output pole falls near 13 kHz, and no bench measured the loop there.
+     - medium
+     - Loop bench at 0 mA and log-spaced loads at VIN 1.5 and 3.6 V, and the binding row phase_margin_noload.
+     - Pending ``ldo_cascode:spec:phase_margin_noload``.
+   * - 7
+     - A constant VSW in the averaged pump gave false failures at ss_cold and false passes elsewhere, and inner nets cannot be probed under a layout fault.
+     - medium
+     - VSW is a labelled probe pin, and the averaged pump is V(VIN) + V(VSW) behind 1/(2 fclk CFLY).
+     - Pending ``ankpsr:pump``.
+   * - 8
+     - A 1.2 MOhm divider and the amplifier's input capacitance put a pole near 2 to 3 MHz, inside the loop.
+     - medium
+     - A feed-forward capacitor matched to the input node, or a 120 kOhm divider, in the model and the extracted loop bench.
+     - Pending ``ldo_cascode:spec:phase_margin`` and ``ankpsr:model``.
+   * - 9
+     - 150 pF of MOS capacitance and 50 pF of MIM become 211 to 219 pF at ff_cold_slowrc.
+     - medium
+     - COUT near 180 pF nominal, proven at its lowest value for undershoot and phase margin.
+     - Pending ``ldo_cascode:spec:cout``.
+   * - 10
+     - An inner loop cannot be probed in the flat extracted netlist, and COUT reads negative with the loop closed.
+     - medium
+     - A command bench that splits the inner net, and a cap bench with IBIAS at 0 and VOUT held through an inductor.
+     - Pending ``ldo_cascode:spec:phase_margin`` and ``ldo_cascode:spec:cout``.
+   * - 11
+     - Real-pump transients in every candidate made a study cost 35 to 70 CPU-hours.
+     - medium
+     - Averaged-pump benches at the two worst corners in the search, real-pump runs on at most 10 picks.
+     - Pending ``ankpsr:optimiser``. CI prints the time of each step (``.ci/run``).
+   * - 12
+     - With IBIAS from 0.6 to 1.4 uA an amplifier sized at the low end draws 2.33 times as much at the high end, and IQ fails at ff_hot.
+     - medium
+     - IBIAS of 1.0 uA within 30 % in the locked corners, and the IQ budget given at 1.3 uA.
+     - Pending ``ldo_cascode:spec:iq``, ``bandgap:spec:ibias_min``, ``bandgap:spec:ibias_max``.
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and the specification. Where a part is built, the shortest simulation that shows the case was run. Where it is not, the rule goes into the part's pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - At VIN = 3.0 V the fold-back gives VSW = 0.6 V, which is also the gate drive of the cross-coupled pump's hv NMOS switches. They stay off, VBST rests on the keeper, and VOUT drops out at 10 mA. The dc bench drives VBST from an ideal VIN + VSW and the real-pump rows run only at 1.5 and 3.6 V, so no row sees it.
+     - high
+     - Holds for the plan. An sg13_hv_nmos switch of 100 um with its source at VIN and its body at VSS measures 113 Ohm (tt) and 170 Ohm (ss) at VIN = 1.5 V and VSW = 1.2 V, but 9.8 GOhm (tt) and 105 GOhm (ss) at VIN = 3.0 V and VSW = 0.6 V (runs/review_cases/pump_switch_drive.txt). The pump work must not rely on VSW as gate drive above VIN of about 2.5 V (for example a PMOS bypass from VIN to VBST there, or switches in isolated wells), and must run startup and dc at VIN of 2.7 and 3.0 V with the real pump.
+     - Pending ``ankpsr:review:pump_foldback``. Not built yet.
+   * - R2.2
+     - The start-up bench has VREF and IBIAS from the start. If they arrive after VG has settled, the pass device turns on into an empty COUT with VINT above 2 V, and VOUT can pass 1.32 V before a 30 MHz loop reacts.
+     - high
+     - A start-up run that switches VREF and IBIAS on together after VG has settled, with vout_peak_v reporting the higher peak, and a soft start if it exceeds 1.32 V.
+     - Pending ``ankpsr:review:late_reference_peak``. Not built yet.
+   * - R2.3
+     - No locked corner pairs 0.7 uA of IBIAS with 125 C or 1.3 uA with -40 C, although a temperature-compensated bandgap delivers either at any temperature. A design that just meets undershoot at ss_hot_fastrc would fail it at 0.7 uA.
+     - medium
+     - Four corners added in signoff/ldo_cascode.toml (ss_hot_lowbias, ff_hot_lowbias, ss_cold_highbias, ff_cold_highbias), held to the same rows.
+     - The corners run with every bench of ``ldo_cascode``. Today only bench ``filter`` runs there, because the LDO benches are not built.
+   * - R2.4
+     - The settled flag compares VOUT at 130 us with its own final value, so a block that never starts, or settles at 1.0 V, reads settled.
+     - high
+     - settled = 1 only when VOUT lies within 1.164 to 1.236 V at 130 us and stays there for a further 20 us.
+     - Pending ``ankpsr:review:settled_flag``. Not built yet.
