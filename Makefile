@@ -16,7 +16,7 @@ all: gds netlist
 # LAYOUT
 gds: $(CELLS:%=build/gds/%.gds)
 
-build/gds/cascode_filter.gds: ankpsr/layout/cascode_filter.py ankpsr/sizing.py $(SIZING)
+build/gds/cascode_filter.gds: ankpsr/layout/cascode_filter.py ankpsr/layout/geometry.py ankpsr/sizing.py $(SIZING)
 	@mkdir -p $(@D)
 	klayout -zz -r ankpsr/layout/cascode_filter.py -rd sizing=$(SIZING) -rd out=$@
 

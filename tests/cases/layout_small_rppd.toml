@@ -1,0 +1,17 @@
+[mn_casc]
+model = "sg13_hv_nmos"
+l = 0.45
+finger_w = 4.0
+fingers = 12
+rows = 5
+
+[rf]
+model = "rppd"
+w = 0.5
+l = 20.0
+
+[cf]
+model = "cap_cmim"
+w = 20.0
+l = 20.0
+units = 7
