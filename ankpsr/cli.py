@@ -24,11 +24,10 @@ def handcalc_command(args):
           f"CF {hand['cf_farad'] * 1e12:.2f} pF, gate node {hand['gate_farad'] * 1e12:.2f} pF")
     print(f"{'figure':<16} {'hand':>12} {'simulated':>12} {'error':>9} {'limit':>9}  result")
     for row in rows:
-        unit = "" if row["kind"] == "ratio" else " dB"
         error = f"{row['error'] * 100:.1f} %" if row["kind"] == "ratio" else f"{row['error']:.2f} dB"
         limit = f"{row['limit'] * 100:.0f} %" if row["kind"] == "ratio" else f"{row['limit']:.1f} dB"
         print(f"{row['figure']:<16} {row['hand']:>12.5g} {row['sim']:>12.5g} {error:>9} {limit:>9}  "
-              f"{'agrees' if row['ok'] else 'DISAGREES'}{unit and ''}")
+              f"{'agrees' if row['ok'] else 'DISAGREES'}")
     return 0 if all(row["ok"] for row in rows) else 1
 
 

@@ -58,3 +58,112 @@ CF is 10 x 68 um x 68 um x 1.5 fF/um2 = 69.4 pF. Together they give 15.7 us and 
 For comparison, the supply-ripple article (section "Improving PSRR with only on-chip capacitors") uses 700 kOhm and 70 pF: 1/(2 pi 700 kOhm 70 pF) = 3.25 kHz, which the article rounds to 3 kHz. We do not reuse that corner, because ours follows our own loop bandwidth, which the LDO-core work sets.
 
 rhigh has a temperature coefficient of -2300 ppm/K and a process spread of 0.75 to 1.25 times, and cap_cmim of 0.9 to 1.1 times, so the corner moves by almost a factor of three over the corners: lowest cold with slow passives, highest hot with fast ones.
+
+Layout
+------
+
+``ankpsr/layout/cascode_filter.py`` draws the whole cell in KLayout from the sizing file (``make gds``). The cell is 420.0 um by 151.9 um, 63 795 um2 as signoff's LVS reports it.
+
+- MN_CASC is two columns of 12 nmosHV rows. Each row has its own poly gate strap and a ptap strip below it, so every N+ region stays within the 20 um of rule LU.b, and a closed ptap ring surrounds the array.
+- Each row carries a VINT bus and a VIN bus on Metal2 to Metal4. The buses end on two collectors left of the array, 25 um wide on Metal5, TopMetal1 and TopMetal2, where the VIN and VINT pins sit on TopMetal2.
+- CF is a 5 by 2 array of cap_cmim units whose plates are joined, over MN_CASC and the space beside it, with only Metal1 to Metal4 below. The top plate ties to the VG bus through a Metal2 to TopMetal1 stack, and the bottom plate reaches the guard ring, which is VSS.
+- RF hangs from the VG bus at the right edge. VG and VBST are labelled on Metal2, VSS on TopMetal2.
+
+About 13 000 um2 of CF lies over MN_CASC. The rest is left over bare substrate, where the pass device of the LDO core can go later. The supply straps were estimated at 59 mOhm for VIN and 42 mOhm for VINT at 27 C, from signoff's rc netlist with the fingers replaced by equal resistors. That is an estimate, not a checked figure. The wiring report of the whole block is still to be written.
+
+``make drc`` runs the kit's KLayout DRC deck while drawing. Sign-off runs DRC, LVS and extraction through ``signoff`` (``parasitics = "rc"``).
+
+Testbench
+---------
+
+Bench ``filter`` (benches/cascode_filter_ac.sp) loads VINT with 10 mA and drives VBST from an ideal source. A dc servo in the bench sets VBST so that VINT sits 100 mV below VIN in the operating point. The servo is open at every ac frequency, so one operating point serves both ac runs. The first ac run drives VIN and gives VINT/VIN with VBST held. The second drives VBST and gives VG/VBST and its -3 dB corner.
+
+Bench ``filter_op`` (benches/cascode_filter_op.sp) repeats the operating point on the schematic and prints the small-signal figures of MN_CASC. It reads device names, so it runs on the schematic only and has no row.
+
+The figures below are from ``make filter-runs`` (runs/cascode_filter/filter_extracted.txt), on the extracted cell with rc parasitics, at VIN = 1.5 V and 10 mA. The schematic run (runs/cascode_filter/filter_schematic.txt) agrees within 1.5 % on the corner and 0.2 dB on the levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBST (V)
+     - RF CF corner (Hz)
+     - VG/VBST at 1 MHz (dB)
+     - VINT/VIN at 10 Hz (dB)
+     - VINT/VIN at 1 MHz (dB)
+   * - tt
+     - 2.341
+     - 8876
+     - -41.0
+     - -17.7
+     - -14.7
+   * - ss_cold
+     - 2.439
+     - 5653
+     - -45.0
+     - -20.0
+     - -16.7
+   * - ss_hot_fastrc
+     - 2.377
+     - 16136
+     - -35.8
+     - -13.9
+     - -11.6
+   * - ff_hot
+     - 2.227
+     - 16069
+     - -35.9
+     - -14.3
+     - -11.8
+   * - ff_cold_slowrc
+     - 2.287
+     - 5634
+     - -45.0
+     - -20.5
+     - -16.9
+   * - ss_hot_lowbias
+     - 2.377
+     - 8141
+     - -41.8
+     - -13.9
+     - -11.9
+   * - ff_hot_lowbias
+     - 2.227
+     - 8112
+     - -41.8
+     - -14.3
+     - -12.2
+   * - ss_cold_highbias
+     - 2.439
+     - 11239
+     - -39.0
+     - -20.0
+     - -16.2
+   * - ff_cold_highbias
+     - 2.287
+     - 11194
+     - -39.0
+     - -20.5
+     - -16.3
+
+The last four corners are the crossed-bias corners of the project's configuration. The filter has no bias current, so they differ from the locked corners only in how resistor and capacitor spreads pair with temperature.
+
+The worst front end is ss_hot_fastrc, with -11.6 dB at 1 MHz, that is 0.26 of the VIN ripple at VINT. Of that, the drain path alone is 0.20 (-13.9 dB at 10 Hz), at the upper end of the 0.10 to 0.20 in the PSRR budget, because MN_CASC runs 73 mV below its saturation voltage there. The LDO loop must then supply at least 28.4 dB at 1 MHz to meet the 40 dB PSRR row. VINT/VIN stays flat to 10 MHz in this bench because VINT has no capacitance here.
+
+Hand calculation
+----------------
+
+``ankpsr handcalc`` (``make handcalc``) computes the filter corner and the drain-path floor by hand at tt and compares them with the extracted bench (runs/cascode_filter/handcalc_tt.txt).
+
+- The corner uses RF from the rhigh formula above, CF from the drawn area, and the gate capacitance of MN_CASC from the operating point (CGS and CGD with their overlaps, CGB, and CGS reduced by the follower's gain gm/(gm+gmb+gds)). This gives 77.9 pF on VG and 9 001 Hz, against 8 876 Hz simulated (1.4 %).
+- The floor is gds/(gm+gmb+gds) = 0.0278/(0.1653+0.0241+0.0278) = 0.128, that is -17.9 dB, against -17.7 dB simulated (0.19 dB).
+
+The comparison fails past 15 % on the corner and 1 dB on the floor, so a factor of two in either, a swapped source, or a sign error fails it. tests/test_handcalc.py runs it on the committed records.
+
+What was not run
+----------------
+
+- No transient run, and no run with the real pump. VBST is an ideal source in both benches.
+- No mismatch run. The cell has no row of its own that asks for one.
+- The runs cover VIN = 1.5 V only, which is where the PSRR row applies.
+- The sf and fs corners were not run.

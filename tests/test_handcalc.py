@@ -3,6 +3,7 @@ import math
 import pytest
 
 from ankpsr import handcalc as h
+from ankpsr.cli import main
 from ankpsr.sizing import load_cascode_filter
 
 OP = ("filter_op tt: vbst_v=2.34, id_a=0.01, gm_s=0.1653, gmb_s=0.024083, gds_s=0.027763, "
@@ -101,3 +102,40 @@ def test_compare_catches_factor_two_and_sign():
 def test_compare_missing_figure():
     with pytest.raises(h.FigureError, match="rf_pole_hz"):
         h.compare({"rf_pole_hz": 1.0, "vint_vin_10_db": 1.0}, {"vint_vin_10_db": 1.0})
+
+
+# COMMITTED RUN RECORDS
+RUNS = "runs/cascode_filter"
+
+
+def test_records_agree_with_hand_at_tt():
+    sizing = load_cascode_filter("layout/cascode_filter.toml")
+    with open(f"{RUNS}/filter_op_schematic.txt") as op_file, open(f"{RUNS}/filter_extracted.txt") as ac_file:
+        op = h.parse_sim(op_file.read(), "filter_op", "tt")
+        ac = h.parse_sim(ac_file.read(), "filter", "tt")
+    rows = h.compare(h.cascode_filter_hand(sizing, op), ac)
+    assert [row["figure"] for row in rows] == ["rf_pole_hz", "vint_vin_10_db"]
+    assert all(row["ok"] for row in rows), rows
+
+
+# COMMAND LINE
+def test_cli_agrees(capsys):
+    assert main(["handcalc", "--op", f"{RUNS}/filter_op_schematic.txt", "--ac", f"{RUNS}/filter_extracted.txt"]) == 0
+    assert "DISAGREES" not in capsys.readouterr().out
+
+
+def test_cli_disagrees(tmp_path, capsys):
+    text = open(f"{RUNS}/filter_extracted.txt").read()
+    pole = text.split("filter tt:")[1].split("rf_pole_hz=")[1].split(",")[0]
+    doubled = tmp_path / "doubled.txt"
+    doubled.write_text(text.replace(f"rf_pole_hz={pole},", f"rf_pole_hz={2 * float(pole)},", 1))
+    assert main(["handcalc", "--op", f"{RUNS}/filter_op_schematic.txt", "--ac", str(doubled)]) == 1
+    assert "DISAGREES" in capsys.readouterr().out
+
+
+def test_cli_missing_and_garbled(tmp_path, capsys):
+    assert main(["handcalc", "--op", str(tmp_path / "none.txt"), "--ac", f"{RUNS}/filter_extracted.txt"]) == 2
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("filter tt: rf_pole_hz=8876.1, vint_vin_10_db=-17.6.7\n")
+    assert main(["handcalc", "--op", f"{RUNS}/filter_op_schematic.txt", "--ac", str(garbled)]) == 2
+    assert "cannot read" in capsys.readouterr().err

@@ -27,5 +27,7 @@ The project needs `signoff`, the sign-off command installed on the machine. It j
 | `make drc` | runs the kit's KLayout DRC deck on the layouts |
 | `make test` | runs the unit tests |
 | `make signoff` | builds and runs `signoff run signoff/ldo_cascode.toml` |
+| `make views` | copies the built schematic and netlist over the committed ones after a sizing change |
+| `make filter-runs` | reruns the cascode_filter benches and the hand calculation into `runs/cascode_filter/` |
 
 `.ci/run` installs what it needs, builds every layout and netlist from source, runs the tests and both sign-off configurations, and prints `signoff/pending` and the time of each step.
