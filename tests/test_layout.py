@@ -18,19 +18,15 @@ def generate(sizing, out):
 
 
 # GENERATOR
-def test_generator_refuses_missing_sizing(tmp_path):
+@pytest.mark.parametrize("sizing, message", [
+    ("tests/cases/no_such_sizing.toml", "cannot read"),
+    ("tests/cases/layout_garbled.toml", "not TOML"),
+])
+def test_generator_refuses_bad_sizing(tmp_path, sizing, message):
     out = tmp_path / "cell.gds"
-    result = generate("tests/cases/no_such_sizing.toml", out)
+    result = generate(sizing, out)
     assert result.returncode != 0
-    assert "cannot read" in result.stderr
-    assert not out.exists()
-
-
-def test_generator_refuses_garbled_sizing(tmp_path):
-    out = tmp_path / "cell.gds"
-    result = generate("tests/cases/layout_garbled.toml", out)
-    assert result.returncode != 0
-    assert "not TOML" in result.stderr
+    assert message in result.stderr
     assert not out.exists()
 
 
