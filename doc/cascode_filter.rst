@@ -123,10 +123,10 @@ The figures below are from ``make filter-runs`` (runs/cascode_filter/filter_extr
      - -16.9
    * - ss_hot_lowbias
      - 2.377
-     - 8141
-     - -41.8
+     - 9688
+     - -40.3
      - -13.9
-     - -11.9
+     - -11.6
    * - ff_hot_lowbias
      - 2.227
      - 8112
@@ -148,7 +148,7 @@ The figures below are from ``make filter-runs`` (runs/cascode_filter/filter_extr
 
 The last four corners are the crossed-bias corners of the project's configuration. The filter has no bias current, so they differ from the locked corners only in how resistor and capacitor spreads pair with temperature.
 
-The worst front end is ss_hot_fastrc, with -11.6 dB at 1 MHz, that is 0.26 of the VIN ripple at VINT. Of that, the drain path alone is 0.20 (-13.9 dB at 10 Hz), at the upper end of the 0.10 to 0.20 in the PSRR budget, because MN_CASC runs 73 mV below its saturation voltage there. The LDO loop must then supply at least 28.4 dB at 1 MHz to meet the 40 dB PSRR row. VINT/VIN stays flat to 10 MHz in this bench because VINT has no capacitance here.
+The worst front end is at 125 C with the ss devices (ss_hot_fastrc and ss_hot_lowbias), with -11.6 dB at 1 MHz, that is 0.26 of the VIN ripple at VINT. Of that, the drain path alone is 0.20 (-13.9 dB at 10 Hz), at the upper end of the 0.10 to 0.20 in the PSRR budget, because MN_CASC runs 73 mV below its saturation voltage there. The LDO loop must then supply at least 28.4 dB at 1 MHz to meet the 40 dB PSRR row. VINT/VIN stays flat to 10 MHz in this bench because VINT has no capacitance here.
 
 Hand calculation
 ----------------

@@ -103,10 +103,72 @@ These cases came from a second reading of the plan and the specification. Where 
    * - R2.3
      - No locked corner pairs 0.7 uA of IBIAS with 125 C or 1.3 uA with -40 C, although a temperature-compensated bandgap delivers either at any temperature. A design that just meets undershoot at ss_hot_fastrc would fail it at 0.7 uA.
      - medium
-     - Four corners added in signoff/ldo_cascode.toml (ss_hot_lowbias, ff_hot_lowbias, ss_cold_highbias, ff_cold_highbias), held to the same rows.
+     - Four corners added in signoff/ldo_cascode.toml (ss_hot_lowbias, ff_hot_lowbias, ss_cold_highbias, ff_cold_highbias), held to the same rows. IBIAS follows the resistors, so the hot corners take res wcs and the cold ones res bcs. ss_hot_lowbias takes cap bcs, so 0.7 uA also meets the lowest COUT.
      - The corners run with every bench of ``ldo_cascode``. Today only bench ``filter`` runs there, because the LDO benches are not built.
    * - R2.4
      - The settled flag compares VOUT at 130 us with its own final value, so a block that never starts, or settles at 1.0 V, reads settled.
      - high
      - settled = 1 only when VOUT lies within 1.164 to 1.236 V at 130 us and stays there for a further 20 us.
      - Pending ``ankpsr:review:settled_flag``. Not built yet.
+
+Review of changes
+-----------------
+
+The crossed-bias corners and the first layout of ``cascode_filter`` were given, with the locked specification and the plan and nothing else, to one fresh review by reading and hand calculation. Nothing was simulated in that review. Its findings follow, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C.1
+     - At ss_hot_lowbias an amplifier whose crossover scales with IBIAS falls from 18 MHz to about 10 MHz, so undershoot reaches about 130 mV and PSRR at 1 MHz about 36 dB. Restoring 18 MHz with current puts about 205 uA in the amplifier at ff_hot, over the IQ row.
+     - high
+     - The stage-1 model budgets crossover, UGF and slew at ss_hot_lowbias and IQ at ff_hot, and prefers a candidate whose crossover at 0.1 mA is set by the pass device or a local loop rather than by IBIAS. The corner stays.
+     - Pending ``ankpsr:review:lowbias_loop``, and spec:undershoot, spec:psrr and spec:iq at the crossed corners once their benches exist.
+   * - C.2
+     - No corner paired 0.7 uA with the lowest COUT (cap bcs), where undershoot and phase margin are proven.
+     - medium
+     - ss_hot_lowbias now takes cap bcs with res wcs.
+     - The corner table in signoff/ldo_cascode.toml.
+   * - C.3
+     - Nine corners instead of five may not fit the CI budget once the real-pump transients exist.
+     - medium
+     - Each bench is timed on the extracted netlist as it is written. Today the whole CI run takes 2 min 43 s on 8 cores and 3 min 42 s pinned to 2 cores (doc/ci.rst). Mismatch samples stay at tt.
+     - doc/ci.rst, with the step times that .ci/run prints.
+   * - C.4
+     - Three of the new corners seemed to lack vdd, vref and fclk.
+     - low
+     - None needed. The review saw only a summary of the change, and every corner in signoff/ldo_cascode.toml gives vdd and all five parameters.
+     - ``signoff validate`` and the lock check in every CI run.
+   * - C.5
+     - Only about 13 000 um2 of CF lies over MN_CASC, against 40 000 um2 of overlap in the area budget. Unless the pass device goes under the free part of CF, the block comes to about 226 000 um2, over the 200 000 um2 row.
+     - medium
+     - The free part of CF is kept for the pass device, and the whole-block layout must bring the overlap to at least 40 000 um2.
+     - Pending ``ankpsr:review:cf_overlap`` and ``ldo_cascode:spec:area``.
+   * - C.6
+     - At the hot ss and ff corners MN_CASC needs 171 to 174 mV to saturate, against 100 mV of budget, and in weak inversion a wider device does not help. Its drain path is then 0.20 and the front end -11.6 dB, at the edge of the budget.
+     - low
+     - None in the cell. The PSRR budget already allows 0.20 on this path, and the stage-1 model must carry the measured drain path at every corner.
+     - Row ``filter_line_1meg`` at every corner (stretch), and pending ``ankpsr:model``.
+   * - C.7
+     - The filter corner at ff_cold_slowrc is 5.63 kHz, a time constant of 28.3 us. Five of them are 141 us, longer than the 130 us start-up window the plan gives.
+     - low
+     - The start-up bench must run for five worst-corner time constants of the extracted cell, or RF is trimmed, whichever the pump work chooses. The gap between 10.1 kHz from RF and CF alone and 8.9 kHz at tt is the gate capacitance of MN_CASC (doc/cascode_filter.rst).
+     - Pending ``ankpsr:review:filter_tau`` and ``ldo_cascode:spec:startup``.
+   * - C.8
+     - The RF CF corner spreads by 2.9 times over the corners, so it cannot sit at the loop bandwidth everywhere.
+     - low
+     - None needed. Below the corner VG follows VBST and PSRR is the loop's. Above it the RF path is far below the CGD and drain paths at 1 MHz. The corner need only lie within a few times BW_A and far below the UGF.
+     - Row ``filter_corner`` (stretch), and spec:psrr once it has a bench.
+   * - C.9
+     - 180 pF of COUT at nominal becomes 206 pF with cap wcs and ff oxide, over the 200 pF ceiling.
+     - low
+     - COUT, with the pass device's drain and the wiring, must stay at or below about 175 pF nominal.
+     - Pending ``ankpsr:review:cout_nominal`` and ``ldo_cascode:spec:cout``.
+
+The review found sound: the reason for the crossed corners, IQ staying worst at ff_hot, the VG reach at -40 C with fast passives, and the coverage that ss_hot_lowbias and ff_cold_highbias add.
