@@ -37,4 +37,4 @@ CI time
 
 Inside ``signoff ldo_cascode`` on two cores, drc took 38 s, lvs 19 s, pex with rc parasitics 82 s, spec 164 s and the open_filter_cap fault 24 s, as signoff reports them. The checks overlap, so they add up to more than the step.
 
-The bench ``filter`` takes about 23 s a corner on the extracted cell (1200 finger devices and 13 900 resistors from the rc extraction), measured once at tt with ngspice on one thread. An earlier form of the bench that swept VBST to find its operating point took about 3.5 minutes a corner, so VBST is now set by a dc servo in one operating point.
+The bench ``filter`` takes 13 s at tt on the extracted cell (1200 finger devices and 13 854 resistors from the rc extraction), measured once with ngspice on one thread from signoff's run folder. An earlier form of the bench, which swept VBST to find its operating point, took about 3.5 minutes a corner on an earlier layout, so VBST is now set by a dc servo in one operating point.
