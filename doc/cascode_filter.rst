@@ -62,14 +62,14 @@ rhigh has a temperature coefficient of -2300 ppm/K and a process spread of 0.75 
 Layout
 ------
 
-``ankpsr/layout/cascode_filter.py`` draws the whole cell in KLayout from the sizing file (``make gds``). The cell is 420.0 um by 151.9 um, 63 795 um2 as signoff's LVS reports it.
+``ankpsr/layout/cascode_filter.py`` draws the whole cell in KLayout from the sizing file (``make gds``). The cell is 420.0 um by 151.9 um, and signoff's LVS reports 63 795 um2 (runs/ci/clean_clone_8_cores.txt).
 
 - MN_CASC is two columns of 12 nmosHV rows. Each row has its own poly gate strap and a ptap strip below it, so every N+ region stays within the 20 um of rule LU.b, and a closed ptap ring surrounds the array.
 - Each row carries a VINT bus and a VIN bus on Metal2 to Metal4. The buses end on two collectors left of the array, 25 um wide on Metal5, TopMetal1 and TopMetal2, where the VIN and VINT pins sit on TopMetal2.
 - CF is a 5 by 2 array of cap_cmim units whose plates are joined, over MN_CASC and the space beside it, with only Metal1 to Metal4 below. The top plate ties to the VG bus through a Metal2 to TopMetal1 stack, and the bottom plate reaches the guard ring, which is VSS.
 - RF hangs from the VG bus at the right edge. VG and VBST are labelled on Metal2, VSS on TopMetal2.
 
-About 13 000 um2 of CF lies over MN_CASC. The rest is left over bare substrate, where the pass device of the LDO core can go later. The supply straps were estimated at 59 mOhm for VIN and 42 mOhm for VINT at 27 C, from signoff's rc netlist with the fingers replaced by equal resistors. That is an estimate, not a checked figure. The wiring report of the whole block is still to be written.
+About 13 000 um2 of CF lies over MN_CASC. The rest is left over bare substrate, where the pass device of the LDO core can go later. The resistance of the VIN and VINT straps has not been measured yet. It belongs to the wiring report of the whole block (pending ``ankpsr:whole_layout``).
 
 ``make drc`` runs the kit's KLayout DRC deck while drawing. Sign-off runs DRC, LVS and extraction through ``signoff`` (``parasitics = "rc"``).
 
