@@ -69,7 +69,7 @@ Layout
 - CF is a 5 by 2 array of cap_cmim units whose plates are joined, over MN_CASC and the space beside it, with only Metal1 to Metal4 below. The top plate ties to the VG bus through a Metal2 to TopMetal1 stack, and the bottom plate reaches the guard ring, which is VSS.
 - RF hangs from the VG bus at the right edge. VG and VBST are labelled on Metal2, VSS on TopMetal2.
 
-About 13 000 um2 of CF lies over MN_CASC. The rest is left over bare substrate, where the pass device of the LDO core can go later. The resistance of the VIN and VINT straps has not been measured yet. It belongs to the wiring report of the whole block (pending ``ankpsr:whole_layout``).
+Of CF, 12 889 um2 lies over MN_CASC and its guard ring, as ``make gds`` prints it (runs/ci/clean_clone_8_cores.txt). The rest is left over bare substrate, where the pass device of the LDO core can go later. The resistance of the VIN and VINT straps has not been measured yet. It belongs to the wiring report of the whole block (pending ``ankpsr:whole_layout``).
 
 ``make drc`` runs the kit's KLayout DRC deck while drawing. Sign-off runs DRC, LVS and extraction through ``signoff`` (``parasitics = "rc"``).
 

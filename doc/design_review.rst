@@ -146,7 +146,7 @@ The crossed-bias corners and the first layout of ``cascode_filter`` were given, 
      - None needed. The review saw only a summary of the change, and every corner in signoff/ldo_cascode.toml gives vdd and all five parameters.
      - ``signoff validate`` and the lock check in every CI run.
    * - C.5
-     - Only about 13 000 um2 of CF lies over MN_CASC, against 40 000 um2 of overlap in the area budget. Unless the pass device goes under the free part of CF, the block comes to about 226 000 um2, over the 200 000 um2 row.
+     - Only 12 889 um2 of CF lies over MN_CASC and its ring, against 40 000 um2 of overlap in the area budget. Unless the pass device goes under the free part of CF, the block comes to about 226 000 um2, over the 200 000 um2 row.
      - medium
      - The free part of CF is kept for the pass device, and the whole-block layout must bring the overlap to at least 40 000 um2.
      - Pending ``ankpsr:review:cf_overlap`` and ``ldo_cascode:spec:area``.

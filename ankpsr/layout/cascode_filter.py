@@ -325,6 +325,9 @@ def draw_filter(drawing, spec, caps, follower):
     drawing.box("Metal2", vbst)
     drawing.pin("Metal2", vbst, "VBST")
 
+    over = plate_region & db.Region(db.Box(*outer))
+    return over.area() * layout.dbu ** 2
+
 
 def build(sizing_path, out_path):
     spec = load_cascode_filter(sizing_path)
@@ -335,13 +338,14 @@ def build(sizing_path, out_path):
     drawing = Drawing(layout, top)
     caps = CapArray(layout, spec.cf)
     follower = draw_follower(drawing, spec.mn_casc, caps.height)
-    draw_filter(drawing, spec, caps, follower)
+    overlap = draw_filter(drawing, spec, caps, follower)
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_path))
     box = top.dbbox()
     print(f"cascode_filter: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2; "
           f"MN_CASC {follower['columns']} columns of {follower['per_column']} rows under CF {caps.columns} x {caps.rows}; "
-          f"supply buses {follower['bus'] / 1000:.2f} um, collectors {COLLECTOR / 1000:.2f} um")
+          f"supply buses {follower['bus'] / 1000:.2f} um, collectors {COLLECTOR / 1000:.2f} um; "
+          f"CF over MN_CASC {overlap:.0f} um2")
 
 
 def main():
