@@ -40,9 +40,9 @@ Sizes are kept in ``layout/cascode_filter.toml``. The layout generator and the s
 Follower
 --------
 
-The follower must pass 10 mA with about 100 mV across it at VIN = 1.5 V, because that is its share of the 264 mV of headroom. We started from 12 mm at L = 0.45 um. With VINT held at 1.4 V and 10 mA, the gate must reach 2.23 V (ff_hot) to 2.44 V (ss_cold), so VSW spans roughly 0.7 to 0.95 V above VIN at 1.5 V. The body sits at VSS, and at VSB = 1.4 V the threshold is near 0.9 V at tt.
+The follower must pass 10 mA with about 100 mV across it at VIN = 1.5 V, because that is its share of the 264 mV of headroom. We started from 12 mm at L = 0.45 um. With VINT held at 1.4 V and 10 mA, the gate must reach 2.23 V (ff_hot) to 2.44 V (ss_cold) on the extracted cell (runs/cascode_filter/filter_extracted.txt), so VSW must span about 0.73 to 0.94 V at VIN = 1.5 V. The body sits at VSS, and at VSB = 1.4 V the threshold is 0.87 V at tt (runs/cascode_filter/filter_op_schematic.txt).
 
-At 100 mV the device sits just below its saturation voltage (vdss is 137 mV at tt), so the drain path is not small. VINT/VIN with the gate held is 0.128 (-17.9 dB) at tt and 0.199 (-14.1 dB) at ss_hot_fastrc, inside the 0.10 to 0.20 that the PSRR budget allows. A wider device or more VDS would lower it, and that trade belongs to the stage-1 model.
+At 100 mV the device sits just below its saturation voltage (vdss is 137 mV at tt), so the drain path is not small. VINT/VIN with the gate held is 0.13 (-17.7 dB) at tt and 0.20 (-13.9 dB) at ss_hot_fastrc on the extracted cell, inside the 0.10 to 0.20 that the PSRR budget allows. A wider device or more VDS would lower it, and that trade belongs to the stage-1 model.
 
 Filter corner
 -------------
