@@ -53,7 +53,7 @@ The rhigh model narrows the drawn width by 0.04 um in the kit's subcircuit and b
 
   RF = 1360 Ohm/sq x 70 um / 0.42 um + 2 x 80 Ohm um / 0.5 um = 227.0 kOhm.
 
-CF is 10 x 68 um x 68 um x 1.5 fF/um2 = 69.4 pF. Together they give 15.7 us and 10.1 kHz. The follower's gate adds about 8 pF at 10 mA (both overlap capacitances of about 3.5 pF, CGD and CGB, and CGS reduced by the follower's gain of 0.76), so the corner of the cell is lower, near 9 kHz at tt.
+CF is 10 x 68 um x 68 um x 1.5 fF/um2 = 69.4 pF. Together they give 15.7 us and 10.1 kHz. The follower's gate adds about 8.5 pF at 10 mA (both overlap capacitances of about 3.5 pF, CGD and CGB, and CGS reduced by the follower's gain of 0.76), so the corner of the cell is lower, near 9 kHz at tt.
 
 For comparison, the supply-ripple article (section "Improving PSRR with only on-chip capacitors") uses 700 kOhm and 70 pF: 1/(2 pi 700 kOhm 70 pF) = 3.25 kHz, which the article rounds to 3 kHz. We do not reuse that corner, because ours follows our own loop bandwidth, which the LDO-core work sets.
 
