@@ -138,7 +138,7 @@ The crossed-bias corners and the first layout of ``cascode_filter`` were given, 
    * - C.3
      - Nine corners instead of five may not fit the CI budget once the real-pump transients exist.
      - medium
-     - Each bench is timed on the extracted netlist as it is written. Today the whole CI run takes 2 min 43 s on 8 cores and 3 min 42 s pinned to 2 cores (doc/ci.rst). Mismatch samples stay at tt.
+     - Each bench is timed on the extracted netlist as it is written. Today the whole CI run takes 2 min 46 s on 8 cores and 3 min 55 s pinned to 2 cores (doc/ci.rst). Mismatch samples stay at tt.
      - doc/ci.rst, with the step times that .ci/run prints.
    * - C.4
      - Three of the new corners seemed to lack vdd, vref and fclk.
