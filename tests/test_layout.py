@@ -30,12 +30,17 @@ def test_generator_refuses_bad_sizing(tmp_path, sizing, message):
     assert not out.exists()
 
 
-def test_generator_follows_sizing(tmp_path):
+def generated(tmp_path, sizing):
     out = tmp_path / "cell.gds"
-    result = generate("tests/cases/layout_small.toml", out)
+    result = generate(sizing, out)
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(out))
+    return layout
+
+
+def test_generator_follows_sizing(tmp_path):
+    layout = generated(tmp_path, "tests/cases/layout_small.toml")
     top = layout.top_cell()
     assert top.name == "cascode_filter"
     placed = Counter(layout.cell(instance.cell_index).basic_name() for instance in top.each_inst())
@@ -51,11 +56,7 @@ def test_generator_follows_sizing(tmp_path):
 
 
 def test_generator_draws_rppd_when_sized_so(tmp_path):
-    out = tmp_path / "cell.gds"
-    result = generate("tests/cases/layout_small_rppd.toml", out)
-    assert result.returncode == 0, result.stderr
-    layout = db.Layout()
-    layout.read(str(out))
+    layout = generated(tmp_path, "tests/cases/layout_small_rppd.toml")
     placed = {layout.cell(instance.cell_index).basic_name() for instance in layout.top_cell().each_inst()}
     assert placed == {"nmosHV", "cmim", "rppd"}
 
