@@ -35,14 +35,9 @@ views: netlist
 	cp build/netlist/cascode_filter.spice netlist/cascode_filter.spice
 
 # KIT DRC WHILE DRAWING
+# signoff runs the kit's KLayout deck and judges its report, so drawing uses the same check.
 drc: gds
-	@status=0; for cell in $(CELLS); do \
-	  rm -rf build/drc/$$cell; mkdir -p build/drc/$$cell; \
-	  echo "drc: $$cell, log in build/drc/$$cell/run_drc.out"; \
-	  $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --path=build/gds/$$cell.gds --topcell=$$cell \
-	    --run_dir=build/drc/$$cell --mp=1 --density_thr=2 --no_density > build/drc/$$cell/run_drc.out 2>&1 || status=1; \
-	  $(PYTHON) -m ankpsr.layout.drc_report build/drc/$$cell/$${cell}_$${cell}_full.lyrdb $$cell || status=1; \
-	done; exit $$status
+	signoff run signoff/ldo_cascode.toml --only drc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -71,7 +71,7 @@ Layout
 
 Of CF, 12 889 um2 lies over MN_CASC and its guard ring, as ``make gds`` prints it (runs/ci/clean_clone_8_cores.txt). The rest is left over bare substrate, where the pass device of the LDO core can go later. The resistance of the VIN and VINT straps has not been measured yet. It belongs to the wiring report of the whole block (pending ``ankpsr:whole_layout``).
 
-``make drc`` runs the kit's KLayout DRC deck while drawing. Sign-off runs DRC, LVS and extraction through ``signoff`` (``parasitics = "rc"``).
+``make drc`` runs signoff's drc check alone while drawing. Sign-off runs DRC with the kit's KLayout deck, LVS and extraction through ``signoff`` (``parasitics = "rc"``).
 
 Testbench
 ---------

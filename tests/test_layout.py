@@ -5,7 +5,6 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from ankpsr.layout.drc_report import ReportError, violations
 from ankpsr.layout.geometry import GeometryError, columns_for_height, cut_array, grid_shape, is_closed_ring, ring
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
@@ -121,53 +120,3 @@ def test_columns_for_height_by_hand():
     assert columns_for_height(5, 6400, 42400) == (5, 1)
     with pytest.raises(GeometryError):
         columns_for_height(0, 12400, 140400)
-
-
-# DRC REPORT
-REPORT = """<?xml version="1.0" encoding="utf-8"?>
-<report-database>
- <top-cell>{top}</top-cell>
- <categories>{categories}</categories>
- <items>{items}</items>
-</report-database>
-"""
-RULES = "".join(f"<category><name>'{rule}'</name></category>" for rule in ("M1.b", "TM2.a", "LU.b", "V1.b1", "MIM.e"))
-
-
-def write_report(tmp_path, top="cascode_filter", categories=RULES, items=""):
-    path = tmp_path / "report.lyrdb"
-    path.write_text(REPORT.format(top=top, categories=categories, items=items))
-    return path
-
-
-def test_report_clean_has_no_violations(tmp_path):
-    assert not violations(write_report(tmp_path), "cascode_filter")
-
-
-def test_report_one_violation(tmp_path):
-    path = write_report(tmp_path, items="<item><category>'M1.b'</category><cell>cascode_filter</cell></item>")
-    assert violations(path, "cascode_filter") == {"M1.b": 1}
-
-
-@pytest.mark.parametrize("text", ["", "<report-database><top-cell>cascode_filter", "not xml at all"])
-def test_report_garbled(tmp_path, text):
-    path = tmp_path / "report.lyrdb"
-    path.write_text(text)
-    with pytest.raises(ReportError):
-        violations(path, "cascode_filter")
-
-
-def test_report_missing(tmp_path):
-    with pytest.raises(ReportError):
-        violations(tmp_path / "none.lyrdb", "cascode_filter")
-
-
-def test_report_of_another_cell(tmp_path):
-    with pytest.raises(ReportError):
-        violations(write_report(tmp_path, top="ldo_cascode"), "cascode_filter")
-
-
-def test_report_without_the_extra_deck(tmp_path):
-    rules = RULES.replace("<category><name>'V1.b1'</name></category>", "")
-    with pytest.raises(ReportError):
-        violations(write_report(tmp_path, categories=rules), "cascode_filter")

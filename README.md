@@ -24,7 +24,7 @@ The project needs `signoff`, the sign-off command installed on the machine. It j
 |---|---|
 | `make gds` | draws every layout from its sizing file into `build/gds/` |
 | `make netlist` | writes the xschem schematic from the sizing file and netlists it |
-| `make drc` | runs the kit's KLayout DRC deck on the layouts |
+| `make drc` | runs signoff's drc check, the kit's KLayout deck, on the layouts |
 | `make test` | runs the unit tests |
 | `make signoff` | builds and runs `signoff run signoff/ldo_cascode.toml` |
 | `make views` | copies the built schematic and netlist over the committed ones after a sizing change |
