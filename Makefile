@@ -1,7 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
-PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
@@ -9,9 +10,24 @@ export KLAYOUT_PATH
 CELLS := cascode_filter
 SIZING := layout/cascode_filter.toml
 
-.PHONY: all gds netlist views drc test signoff clean
+.PHONY: all gds netlist views drc test signoff venv clean distclean
 
 all: gds netlist
+
+# PYTHON ENVIRONMENT
+# Built once from the machine's python3, so the package and its test extras never depend on
+# what that Python has installed. A change to pyproject.toml rebuilds it.
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON ?= python3
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
 
 # LAYOUT
 gds: $(CELLS:%=build/gds/%.gds)
@@ -23,7 +39,7 @@ build/gds/cascode_filter.gds: ankpsr/layout/cascode_filter.py ankpsr/layout/geom
 # SCHEMATIC AND NETLIST
 netlist: build/netlist/cascode_filter.spice
 
-build/netlist/cascode_filter.spice: $(SIZING) templates/cascode_filter.sch.j2 xschem/cascode_filter.sym ankpsr/schematic.py ankpsr/sizing.py
+build/netlist/cascode_filter.spice: $(SIZING) templates/cascode_filter.sch.j2 xschem/cascode_filter.sym ankpsr/schematic.py ankpsr/sizing.py | $(VENV)/ready
 	@mkdir -p build/xschem
 	cp xschem/cascode_filter.sym build/xschem/cascode_filter.sym
 	$(PYTHON) -m ankpsr.schematic render $(SIZING) build/xschem/cascode_filter.sch
@@ -39,14 +55,22 @@ views: netlist
 drc: gds
 	signoff run signoff/ldo_cascode.toml --only drc
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration's log stays in build/ for CI, which reads its last line.
+CONFIGS := ldo_cascode bandgap
+
 signoff: all
-	signoff run signoff/ldo_cascode.toml
+	@for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)
 
 # CELL RUN RECORDS
 # Each record starts with the command that wrote it; doc/cascode_filter.rst cites them.
@@ -61,7 +85,7 @@ filter-runs: all
 	{ echo "# $(SIM) filter"; $(SIM) filter; } > $(FILTER_RUNS)/filter_extracted.txt
 	$(MAKE) handcalc
 
-handcalc:
+handcalc: $(VENV)/ready
 	{ echo "# ankpsr handcalc --op $(FILTER_RUNS)/filter_op_schematic.txt --ac $(FILTER_RUNS)/filter_extracted.txt"; \
 	  $(PYTHON) -m ankpsr handcalc --op $(FILTER_RUNS)/filter_op_schematic.txt --ac $(FILTER_RUNS)/filter_extracted.txt; } \
 	  > $(FILTER_RUNS)/handcalc_tt.txt; status=$$?; cat $(FILTER_RUNS)/handcalc_tt.txt; exit $$status

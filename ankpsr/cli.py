@@ -17,11 +17,16 @@ def handcalc_command(args):
     sizing = load_cascode_filter(args.sizing)
     op = handcalc.parse_sim(_read(args.op), "filter_op", args.corner)
     ac = handcalc.parse_sim(_read(args.ac), "filter", args.corner)
+    band = handcalc.servo_band(_read(args.config))
+    vds_op = handcalc.check_servo(op, band, f"filter_op at {args.corner}")
+    vds_ac = handcalc.check_servo(ac, band, f"filter at {args.corner}")
     hand = handcalc.cascode_filter_hand(sizing, op)
     rows = handcalc.compare(hand, ac)
 
     print(f"cascode_filter at {args.corner}: RF {hand['rf_ohm'] / 1e3:.1f} kOhm, "
           f"CF {hand['cf_farad'] * 1e12:.2f} pF, gate node {hand['gate_farad'] * 1e12:.2f} pF")
+    print(f"VIN - VINT {vds_op:.5g} V in filter_op and {vds_ac:.5g} V in filter, "
+          f"inside the servo band of {band[0]:g} to {band[1]:g} V")
     print(f"{'figure':<16} {'hand':>12} {'simulated':>12} {'error':>9} {'limit':>9}  result")
     for row in rows:
         error = f"{row['error'] * 100:.1f} %" if row["kind"] == "ratio" else f"{row['error']:.2f} dB"
@@ -40,6 +45,7 @@ def main(argv=None):
     check.add_argument("--op", required=True, help="signoff sim output of bench filter_op")
     check.add_argument("--ac", required=True, help="signoff sim output of bench filter")
     check.add_argument("--corner", default="tt")
+    check.add_argument("--config", default="signoff/ldo_cascode.toml", help="signoff configuration with the servo row")
     check.set_defaults(run=handcalc_command)
 
     args = parser.parse_args(argv)

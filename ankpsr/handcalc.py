@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 
 # KIT FIGURES AT 27 C, TYPICAL
 RHIGH_SHEET_OHM = 1360.0
@@ -86,6 +87,37 @@ def need(figures, *names):
     if missing:
         raise FigureError(f"figures missing: {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+# SERVO BAND
+SERVO_ROW = "filter_servo"
+
+
+def servo_band(config_text, row=SERVO_ROW):
+    """Least and greatest VIN - VINT that the signoff configuration's servo row allows."""
+    try:
+        config = tomllib.loads(config_text)
+    except tomllib.TOMLDecodeError as error:
+        raise FigureError(f"signoff configuration: {error}") from None
+    rows = [spec for spec in config.get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1:
+        raise FigureError(f"signoff configuration has {len(rows)} rows named {row}")
+    low, high = rows[0].get("min"), rows[0].get("max")
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (low, high)):
+        raise FigureError(f"row {row} needs a numeric min and max")
+    if low >= high:
+        raise FigureError(f"row {row} has min {low} not below max {high}")
+    return float(low), float(high)
+
+
+def check_servo(figures, band, label):
+    """Refuses a record whose servo left VIN - VINT outside the band: its operating point is a wrong solution."""
+    (vds,) = need(figures, "vds_v")
+    low, high = band
+    if not low <= vds <= high:
+        raise FigureError(f"{label}: vds_v = {vds} V lies outside {low} to {high} V, "
+                          "so the operating point is not the servo's")
+    return vds
 
 
 # CASCODE FILTER AGAINST ITS BENCH

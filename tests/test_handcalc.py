@@ -139,3 +139,71 @@ def test_cli_missing_and_garbled(tmp_path, capsys):
     garbled.write_text("filter tt: rf_pole_hz=8876.1, vint_vin_10_db=-17.6.7\n")
     assert main(["handcalc", "--op", f"{RUNS}/filter_op_schematic.txt", "--ac", str(garbled)]) == 2
     assert "cannot read" in capsys.readouterr().err
+
+
+# SERVO BAND
+CONFIG = "signoff/ldo_cascode.toml"
+BAND_ROW = '[[spec]]\nname = "filter_servo"\nfigure = "filter.vds_v"\nmin = {low}\nmax = {high}\n'
+
+
+def test_servo_band_from_configuration():
+    assert h.servo_band(open(CONFIG).read()) == (0.095, 0.105)
+
+
+@pytest.mark.parametrize("vds", [0.095, 0.1, 0.105])
+def test_servo_inside(vds):
+    assert h.check_servo({"vds_v": vds}, (0.095, 0.105), "filter at tt") == vds
+
+
+@pytest.mark.parametrize("vds", [0.0949, 0.1051, -0.1, 1.2])
+def test_servo_just_past(vds):
+    with pytest.raises(h.FigureError, match="outside"):
+        h.check_servo({"vds_v": vds}, (0.095, 0.105), "filter at tt")
+
+
+def test_servo_missing_figure():
+    with pytest.raises(h.FigureError, match="vds_v"):
+        h.check_servo({"vbst_v": 2.34}, (0.095, 0.105), "filter at tt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 rows"),
+    ("[[spec\nname = ", "signoff configuration"),
+    (BAND_ROW.format(low=0.095, high=0.105) * 2, "2 rows"),
+    (BAND_ROW.format(low='"0.095"', high=0.105), "numeric"),
+    (BAND_ROW.format(low=0.095, high="true"), "numeric"),
+    (BAND_ROW.format(low=0.105, high=0.095), "not below"),
+    (BAND_ROW.format(low=0.095, high=0.105).replace("max = 0.105\n", ""), "numeric"),
+])
+def test_servo_band_rejects(text, message):
+    with pytest.raises(h.FigureError, match=message):
+        h.servo_band(text)
+
+
+def _with_vds(tmp_path, path, bench, value):
+    text = open(path).read()
+    line = next(line for line in text.splitlines() if line.startswith(f"{bench} tt:"))
+    old = line.split("vds_v=")[1].split(",")[0]
+    changed = tmp_path / f"{bench}_vds.txt"
+    changed.write_text(text.replace(line, line.replace(f"vds_v={old}", f"vds_v={value}")))
+    return str(changed)
+
+
+@pytest.mark.parametrize("bench, record, option", [
+    ("filter_op", f"{RUNS}/filter_op_schematic.txt", "--op"),
+    ("filter", f"{RUNS}/filter_extracted.txt", "--ac"),
+])
+def test_cli_refuses_wrong_operating_point(tmp_path, capsys, bench, record, option):
+    paths = {"--op": f"{RUNS}/filter_op_schematic.txt", "--ac": f"{RUNS}/filter_extracted.txt"}
+    paths[option] = _with_vds(tmp_path, record, bench, 0.0)
+    assert main(["handcalc", "--op", paths["--op"], "--ac", paths["--ac"]]) == 2
+    assert f"{bench} at tt: vds_v" in capsys.readouterr().err
+
+
+def test_cli_missing_and_garbled_configuration(tmp_path, capsys):
+    records = ["--op", f"{RUNS}/filter_op_schematic.txt", "--ac", f"{RUNS}/filter_extracted.txt"]
+    assert main(["handcalc", *records, "--config", str(tmp_path / "none.toml")]) == 2
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]]\nname = filter_servo\n")
+    assert main(["handcalc", *records, "--config", str(garbled)]) == 2
+    assert "signoff configuration" in capsys.readouterr().err

@@ -6,7 +6,7 @@ The first cell built is `cascode_filter`: the follower MN_CASC, the filter resis
 
 ## Use
 
-Build the layouts and netlists and run the sign-off:
+Run the sign-off, which first builds every layout and netlist:
 
     make signoff
 
@@ -14,20 +14,27 @@ Run the tests:
 
     make test
 
+Either command works as the first one on a fresh clone. Both build `.venv/` once from the machine's `python3` and install the package with its test extras into it (jinja2, pytest and the klayout module, from PyPI), so nothing is installed into the machine's own Python. A change to `pyproject.toml` rebuilds it, and `make distclean` removes it with `build/`.
+
 ## Tools
 
-The flow runs on a machine with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), KLayout, xschem, ngspice, Magic and Netgen on the path, and Python 3.11 or later (`pip install -e '.[test]'`).
+These must already be on the machine:
 
-The project needs `signoff`, the sign-off command installed on the machine. It judges what `make` built against the locked specification in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which CI prints.
+- the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default)
+- KLayout, xschem, ngspice, Magic and Netgen on the path
+- `signoff`, the sign-off command
+- GNU make, bash and Python 3.11 or later as `python3` with its venv module (Debian's `python3-venv`), and access to PyPI for the first build of `.venv/`
+
+`make signoff` runs `signoff run` on `signoff/ldo_cascode.toml` and then on `signoff/bandgap.toml`, and keeps each log in `build/`. `signoff` judges what `make` built against the locked specification in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, which CI prints.
 
 | Target | What it does |
 |---|---|
 | `make gds` | draws every layout from its sizing file into `build/gds/` |
 | `make netlist` | writes the xschem schematic from the sizing file and netlists it |
 | `make drc` | runs signoff's drc check, the kit's KLayout deck, on the layouts |
-| `make test` | runs the unit tests |
-| `make signoff` | builds and runs `signoff run signoff/ldo_cascode.toml` |
+| `make test` | runs the unit tests in `.venv/` |
+| `make signoff` | builds and runs `signoff run` on both configurations |
 | `make views` | copies the built schematic and netlist over the committed ones after a sizing change |
 | `make filter-runs` | reruns the cascode_filter benches and the hand calculation into `runs/cascode_filter/` |
 
-`.ci/run` installs what it needs, builds every layout and netlist from source, runs the tests and both sign-off configurations, and prints `signoff/pending` and the time of each step.
+`.ci/run` installs the Debian packages that the two commands need, runs `make test` and `make signoff` on a fresh clone, fails unless both configurations end in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints `signoff/pending` and the time of each step.
