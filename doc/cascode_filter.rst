@@ -78,6 +78,8 @@ Testbench
 
 Bench ``filter`` (benches/cascode_filter_ac.sp) loads VINT with 10 mA and drives VBST from an ideal source. A dc servo in the bench sets VBST so that VINT sits 100 mV below VIN in the operating point. The servo is open at every ac frequency, so one operating point serves both ac runs. The first ac run drives VIN and gives VINT/VIN with VBST held. The second drives VBST and gives VG/VBST and its -3 dB corner.
 
+The bench prints VIN - VINT as ``vds_v``, and the row ``filter_servo`` holds it between 0.095 and 0.105 V at every corner. The servo's gain of 1000 moves it by only 1 mV for each volt that VBST lies from VIN + 0.85 V, so a value outside that band means the operating point is not the servo's, and the row fails sign-off before any other figure of the bench is read. The extracted runs read 0.09988 to 0.10009 V (runs/cascode_filter/filter_extracted.txt). The fault ``servo_senses_vg`` (tests/faults/servo_senses_vg.patch) points the servo at VG instead. Signoff's faults check runs the row alone with it applied and finds VINT 0.78 to 0.97 V below VIN at all nine corners on the extracted cell, so ``filter_servo`` fails (runs/cascode_filter/faults.txt). At tt on the schematic the same fault still gives a filter corner of 9 167 Hz and -24.9 dB at 1 MHz, both inside their stretch bounds, and only ``filter_servo`` misses (runs/cascode_filter/servo_fault_tt_schematic.txt).
+
 Bench ``filter_op`` (benches/cascode_filter_op.sp) repeats the operating point on the schematic and prints the small-signal figures of MN_CASC. It reads device names, so it runs on the schematic only and has no row.
 
 The figures below are from ``make filter-runs`` (runs/cascode_filter/filter_extracted.txt), on the extracted cell with rc parasitics, at VIN = 1.5 V and 10 mA. The schematic run (runs/cascode_filter/filter_schematic.txt) agrees within 1.5 % on the corner and 0.2 dB on the levels.
@@ -153,7 +155,7 @@ The worst front end is at 125 C with the ss devices (ss_hot_fastrc and ss_hot_lo
 Hand calculation
 ----------------
 
-``ankpsr handcalc`` (``make handcalc``) computes the filter corner and the drain-path floor by hand at tt and compares them with the extracted bench (runs/cascode_filter/handcalc_tt.txt).
+``ankpsr handcalc`` (``make handcalc``) computes the filter corner and the drain-path floor by hand at tt and compares them with the extracted bench (runs/cascode_filter/handcalc_tt.txt). It first refuses either record whose ``vds_v`` lies outside the band of the ``filter_servo`` row, which it reads from signoff/ldo_cascode.toml. The schematic-only bench ``filter_op`` has no row, so this is its only guard.
 
 - The corner uses RF from the rhigh formula above, CF from the drawn area, and the gate capacitance of MN_CASC from the operating point (CGS and CGD with their overlaps, CGB, and CGS reduced by the follower's gain gm/(gm+gmb+gds)). This gives 77.9 pF on VG and 9 001 Hz, against 8 876 Hz simulated (1.4 %).
 - The floor is gds/(gm+gmb+gds) = 0.0278/(0.1653+0.0241+0.0278) = 0.128, that is -17.9 dB, against -17.7 dB simulated (0.19 dB).

@@ -172,3 +172,23 @@ The crossed-bias corners and the first layout of ``cascode_filter`` were given, 
      - Pending ``ankpsr:review:cout_nominal`` and ``ldo_cascode:spec:cout``.
 
 The review found sound: the reason for the crossed corners, IQ staying worst at ff_hot, the VG reach at -40 C with fast passives, and the coverage that ss_hot_lowbias and ff_cold_highbias add.
+
+Bench findings
+--------------
+
+These come from the benches themselves, not from a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B.1
+     - The filter benches set VBST with a dc servo. Before their .nodeset was added, one operating point settled at a wrong solution, and a bench in that state still prints a filter corner and line figures that look valid. No row held VIN - VINT.
+     - medium
+     - Row ``filter_servo`` holds the bench's VIN - VINT between 0.095 and 0.105 V at every corner, and ``ankpsr handcalc`` refuses an op or ac record outside the same band, read from the row.
+     - Row ``filter_servo`` at nine corners, fault ``servo_senses_vg`` (runs/cascode_filter/faults.txt), tests/test_handcalc.py.
