@@ -1,7 +1,7 @@
 CI time
 =======
 
-``.ci/run`` prints the time of each step. The table below holds two runs of it on clean clones of the same commit, made on the 8-core development machine with an empty HOME: one free to use every core (runs/ci/clean_clone_8_cores.txt), and one pinned to two cores with ``taskset -c 0,1`` (runs/ci/clean_clone_2_cores.txt). Today only ``cascode_filter`` is drawn and only its bench runs, so these times are a floor for the budget in the plan, not a measurement of it.
+``.ci/run`` prints the time of each step. The table below holds two runs of it on clean clones of commit 0d2fca2, made on the 8-core development machine with an empty HOME: one free to use every core (runs/ci/clean_clone_8_cores.txt), and one pinned to two cores with ``taskset -c 0,1`` (runs/ci/clean_clone_2_cores.txt). Today only ``cascode_filter`` is drawn and only its bench runs, so these times are a floor for the budget in the plan, not a measurement of it.
 
 .. list-table::
    :header-rows: 1
@@ -9,32 +9,26 @@ CI time
    * - Step
      - 8 cores (s)
      - 2 cores (s)
-     - Budget (min)
-   * - install
-     - 10
-     - 11
-     - 4
-   * - build layouts and netlists
-     - 6
-     - 6
-     - 3
-   * - unit tests
-     - 19
-     - 22
-     - 3
-   * - signoff ldo_cascode
-     - 130
-     - 195
-     - 45 (drc, lvs, pex, spec and faults)
-   * - signoff bandgap
-     - 1
-     - 1
-     -
+     - Budget on 2 cores (min)
+   * - apt packages
+     - 2
+     - 2
+     - 4 for install, the venv included
+   * - make test (builds .venv, then the unit tests)
+     - 20
+     - 20
+     - 3 for unit tests
+   * - make signoff (builds layouts and netlists, then both configurations)
+     - 180
+     - 308
+     - 48 (build 3, drc lvs pex 8, spec 25, faults 12)
    * - whole run
-     - 166
-     - 235
+     - 202
+     - 330
      - 60
 
-Inside ``signoff ldo_cascode`` on two cores, drc took 40 s, lvs 24 s, pex with rc parasitics 94 s, spec 173 s and the open_filter_cap fault 21 s, as signoff reports them. The checks overlap, so they add up to more than the step.
+The apt step found its packages already installed on this machine, so a new machine takes longer there. The venv is built with an empty HOME and so downloads its packages each time.
+
+Inside ``signoff ldo_cascode`` on two cores, drc took 31 s, lvs 18 s, pex with rc parasitics 71 s, spec 112 s and the two faults 190 s, as signoff reports them. The faults check runs the clean and the faulted filter_servo row at all nine corners, besides LVS for open_filter_cap. The checks overlap, so they add up to more than the step.
 
 The bench ``filter`` takes 13 s at tt on the extracted cell (1200 finger devices and 13 854 resistors from the rc extraction), measured once with ngspice on one thread from signoff's run folder. An earlier form of the bench, which swept VBST to find its operating point, took about 3.5 minutes a corner on an earlier layout, so VBST is now set by a dc servo in one operating point.
