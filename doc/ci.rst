@@ -27,6 +27,8 @@ CI time
      - 330
      - 60
 
+Each of the README's two commands was also run as the first command on a clean clone of commit 39b6725, with an empty HOME and only a bare Python on the path (a venv of the system's Python 3.13 holding nothing but pip). ``make test`` passed its 94 tests (runs/ci/first_command_make_test.txt), and ``make signoff`` ended both configurations in SIGNOFF OPEN (runs/ci/first_command_make_signoff.txt).
+
 The apt step found its packages already installed on this machine, so a new machine takes longer there. The venv is built with an empty HOME and so downloads its packages each time.
 
 Inside ``signoff ldo_cascode`` on two cores, drc took 31 s, lvs 18 s, pex with rc parasitics 71 s, spec 112 s and the two faults 190 s, as signoff reports them. The faults check runs the clean and the faulted filter_servo row at all nine corners, besides LVS for open_filter_cap. The checks overlap, so they add up to more than the step.
