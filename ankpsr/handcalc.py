@@ -99,7 +99,10 @@ def servo_band(config_text, row=SERVO_ROW):
         config = tomllib.loads(config_text)
     except tomllib.TOMLDecodeError as error:
         raise FigureError(f"signoff configuration: {error}") from None
-    rows = [spec for spec in config.get("spec", []) if spec.get("name") == row]
+    specs = config.get("spec", [])
+    if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
+        raise FigureError("signoff configuration: spec is not a list of [[spec]] tables")
+    rows = [spec for spec in specs if spec.get("name") == row]
     if len(rows) != 1:
         raise FigureError(f"signoff configuration has {len(rows)} rows named {row}")
     low, high = rows[0].get("min"), rows[0].get("max")

@@ -174,6 +174,8 @@ def test_servo_missing_figure():
     (BAND_ROW.format(low=0.095, high="true"), "numeric"),
     (BAND_ROW.format(low=0.105, high=0.095), "not below"),
     (BAND_ROW.format(low=0.095, high=0.105).replace("max = 0.105\n", ""), "numeric"),
+    ("spec = 1\n", "not a list"),
+    ("spec = [1]\n", "not a list"),
 ])
 def test_servo_band_rejects(text, message):
     with pytest.raises(h.FigureError, match=message):
@@ -189,13 +191,10 @@ def _with_vds(tmp_path, path, bench, value):
     return str(changed)
 
 
-@pytest.mark.parametrize("bench, record, option", [
-    ("filter_op", f"{RUNS}/filter_op_schematic.txt", "--op"),
-    ("filter", f"{RUNS}/filter_extracted.txt", "--ac"),
-])
-def test_cli_refuses_wrong_operating_point(tmp_path, capsys, bench, record, option):
+@pytest.mark.parametrize("bench, option", [("filter_op", "--op"), ("filter", "--ac")])
+def test_cli_refuses_wrong_operating_point(tmp_path, capsys, bench, option):
     paths = {"--op": f"{RUNS}/filter_op_schematic.txt", "--ac": f"{RUNS}/filter_extracted.txt"}
-    paths[option] = _with_vds(tmp_path, record, bench, 0.0)
+    paths[option] = _with_vds(tmp_path, paths[option], bench, 0.0)
     assert main(["handcalc", "--op", paths["--op"], "--ac", paths["--ac"]]) == 2
     assert f"{bench} at tt: vds_v" in capsys.readouterr().err
 
