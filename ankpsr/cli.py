@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import handcalc
+from . import corners, handcalc, model, network, tables
 from .sizing import SizingError, load_cascode_filter
 
 
@@ -36,6 +36,41 @@ def handcalc_command(args):
     return 0 if all(row["ok"] for row in rows) else 1
 
 
+def model_command(args):
+    if args.tables:
+        tables.measure(args.config, args.tables_dir, jobs=args.jobs)
+        print(f"tables written to {args.tables_dir}")
+        return 0
+
+    if args.compare_cell:
+        from . import filtermodel
+        sizing = load_cascode_filter(args.filter_sizing)
+        result = filtermodel.compare(_read(args.compare_cell), args.tables_dir, sizing)
+        print(filtermodel.report_text(result), end="")
+        return 0
+
+    corner_list = corners.load(args.config)
+    if args.corner:
+        corner_list = [corner for corner in corner_list if corner.name in args.corner]
+        missing = set(args.corner) - {corner.name for corner in corner_list}
+        if missing:
+            raise model.ModelError(f"no corner {', '.join(sorted(missing))} in {args.config}")
+    sizing = model.load_sizing(args.sizing)
+    filter_sizing = load_cascode_filter(sizing["cascode_filter"]["sizing"])
+    limits = model.load_limits(args.limits)
+    ctxs = model.contexts(corner_list, lambda name: tables.load(args.tables_dir, name), sizing, filter_sizing)
+    results = model.evaluate(model.CANDIDATES, ctxs)
+    if args.plot:
+        from .plot import psrr_plot
+        psrr_plot(results, ctxs, model.CHOSEN, args.plot)
+        print(f"plot written to {args.plot}")
+        return 0
+    header = [f"stage-1 model of ldo_cascode: tables {args.tables_dir}, sizing {args.sizing}, "
+              f"corners of {args.config}, limits of {args.limits}"]
+    print(model.report(ctxs, results, limits, header), end="")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ankpsr")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -48,10 +83,25 @@ def main(argv=None):
     check.add_argument("--config", default="signoff/ldo_cascode.toml", help="signoff configuration with the servo row")
     check.set_defaults(run=handcalc_command)
 
+    stage1 = commands.add_parser("model", help="stage-1 equation model of ldo_cascode")
+    stage1.add_argument("--tables", action="store_true", help="measure the device tables with ngspice")
+    stage1.add_argument("--tables-dir", default="tables")
+    stage1.add_argument("--jobs", type=int, default=4)
+    stage1.add_argument("--config", default="signoff/ldo_cascode.toml")
+    stage1.add_argument("--limits", default="signoff/ldo_cascode.limits.toml")
+    stage1.add_argument("--sizing", default="layout/ldo_cascode.toml")
+    stage1.add_argument("--filter-sizing", default="layout/cascode_filter.toml")
+    stage1.add_argument("--corner", action="append", help="one corner (repeat for more); default all")
+    stage1.add_argument("--plot", help="write the predicted PSRR curves to this PNG")
+    stage1.add_argument("--compare-cell", metavar="RECORD", help="model of cascode_filter against a filter_sweep record")
+    stage1.set_defaults(run=model_command)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (SizingError, handcalc.FigureError) as error:
+    except (SizingError, handcalc.FigureError, model.ModelError, tables.TableError, tables.MeasureError,
+            corners.CornerError,
+            network.NetworkError) as error:
         print(f"ankpsr: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,4 @@
+[[corner]]
+process = "ff"
+temp = 125
+vdd = 1.5

@@ -1,0 +1,4 @@
+[[corner]]
+name = "fast_hot"
+temp = 125
+vdd = 1.5

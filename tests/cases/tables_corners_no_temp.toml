@@ -1,0 +1,4 @@
+[[corner]]
+name = "fast_hot"
+process = "ff"
+vdd = 1.5
