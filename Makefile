@@ -89,3 +89,42 @@ handcalc: $(VENV)/ready
 	{ echo "# ankpsr handcalc --op $(FILTER_RUNS)/filter_op_schematic.txt --ac $(FILTER_RUNS)/filter_extracted.txt"; \
 	  $(PYTHON) -m ankpsr handcalc --op $(FILTER_RUNS)/filter_op_schematic.txt --ac $(FILTER_RUNS)/filter_extracted.txt; } \
 	  > $(FILTER_RUNS)/handcalc_tt.txt; status=$$?; cat $(FILTER_RUNS)/handcalc_tt.txt; exit $$status
+
+# STAGE-1 MODEL
+# The device tables are measured once per corner with ngspice and committed; the records below are
+# made from them and from layout/ldo_cascode.toml.
+MODEL_RUNS := runs/model
+ANKPSR = $(PYTHON) -m ankpsr
+
+.PHONY: tables model-runs filter-sweep
+tables: $(VENV)/ready
+	$(ANKPSR) model --tables
+
+# signoff sim prints at most 30 figures a line, so the bench measures one curve and unit per part
+filter-sweep: all
+	@mkdir -p $(MODEL_RUNS)
+	{ echo "# $(SIM) filter_sweep --at part=1,2,3,4 -j 4"; $(SIM) filter_sweep --at part=1,2,3,4 -j 4; } \
+	  > $(MODEL_RUNS)/filter_sweep_extracted.txt
+	{ echo "# $(SIM) filter_sweep --at part=1,2,3,4 -j 4 --schematic"; $(SIM) filter_sweep --at part=1,2,3,4 -j 4 --schematic; } \
+	  > $(MODEL_RUNS)/filter_sweep_schematic.txt
+
+model-runs: $(VENV)/ready
+	@mkdir -p $(MODEL_RUNS)
+	{ echo "# ankpsr model"; $(ANKPSR) model; } > $(MODEL_RUNS)/ldo_model.txt
+	$(ANKPSR) model --plot doc/ldo_model_psrr.png
+	{ echo "# ankpsr model --compare-cell $(MODEL_RUNS)/filter_sweep_extracted.txt"; \
+	  $(ANKPSR) model --compare-cell $(MODEL_RUNS)/filter_sweep_extracted.txt; } > $(MODEL_RUNS)/cell_vs_ac.txt
+
+# Sizing studies around the hand-sized start, cited by doc/ldo_model.rst
+STUDIES := bleeder latency drive vswd_ripple
+STUDY_bleeder := --vary bleeder.current=20e-6,50e-6,80e-6
+STUDY_latency := --vary boost.trigger_delay_s=2e-9,3e-9,5e-9,8e-9
+STUDY_drive := --vary drive.z_cap=3e-12,5e-12,8e-12 --vary drive.sensor_adaptive=5e-4,1e-3
+STUDY_vswd_ripple := --vary pump_vdrv.vswd_ripple=0,0.3,1
+
+.PHONY: model-study
+model-study: $(STUDIES:%=$(MODEL_RUNS)/study_%.txt)
+
+$(MODEL_RUNS)/study_%.txt: layout/ldo_cascode.toml ankpsr/model.py | $(VENV)/ready
+	@mkdir -p $(@D)
+	{ echo "# ankpsr model $(STUDY_$*)"; $(ANKPSR) model $(STUDY_$*); } > $@

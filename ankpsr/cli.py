@@ -47,7 +47,7 @@ def model_command(args):
         sizing = load_cascode_filter(args.filter_sizing)
         result = filtermodel.compare(_read(args.compare_cell), args.tables_dir, sizing)
         print(filtermodel.report_text(result), end="")
-        return 0
+        return 0 if result.agrees else 1
 
     corner_list = corners.load(args.config)
     if args.corner:
@@ -58,6 +58,13 @@ def model_command(args):
     sizing = model.load_sizing(args.sizing)
     filter_sizing = load_cascode_filter(sizing["cascode_filter"]["sizing"])
     limits = model.load_limits(args.limits)
+    if args.vary:
+        variations = [model.parse_variation(text, sizing) for text in args.vary]
+        print(f"sizing study of {model.CHOSEN} around {args.sizing}: worst corner of "
+              f"{', '.join(corner.name for corner in corner_list)}")
+        print(model.study(corner_list, lambda name: tables.load(args.tables_dir, name), sizing, filter_sizing,
+                          variations, limits), end="")
+        return 0
     ctxs = model.contexts(corner_list, lambda name: tables.load(args.tables_dir, name), sizing, filter_sizing)
     results = model.evaluate(model.CANDIDATES, ctxs)
     if args.plot:
@@ -93,6 +100,8 @@ def main(argv=None):
     stage1.add_argument("--filter-sizing", default="layout/cascode_filter.toml")
     stage1.add_argument("--corner", action="append", help="one corner (repeat for more); default all")
     stage1.add_argument("--plot", help="write the predicted PSRR curves to this PNG")
+    stage1.add_argument("--vary", action="append", metavar="SECTION.KEY=V1,V2",
+                        help="sizing study of the chosen core over these values (repeat for more keys)")
     stage1.add_argument("--compare-cell", metavar="RECORD", help="model of cascode_filter against a filter_sweep record")
     stage1.set_defaults(run=model_command)
 

@@ -276,8 +276,9 @@ class Context:
         return vout if self.sizing["pass"]["body"] == "vss" else 0.0
 
     def pass_op(self, current, vout=VOUT, vds=None):
+        """Pass device with the wiring's 25 mV at 10 mA taken off its VDS."""
         p = self.sizing["pass"]
-        vds = self.vint - vout if vds is None else vds
+        vds = self.vint - vout - WIRING_V * current / 10e-3 if vds is None else vds
         return mos_op(self.tables, NMOS, p["l"], p["w"], current, vds, self.pass_vsb(vout))
 
     @property
@@ -414,8 +415,11 @@ def _outer_amp(net, ctx, node):
 class FollowerClassAB(Candidate):
     key = "follower_ab"
     title = "NMOS follower, buffered class-AB drive and transient boost"
-    simulated = {"psrr": 41.4, "phase_margin": 56.0, "undershoot": 203.0, "iq_core": 23.5}
+    # the probe's undershoot with a transistor-level charge kick; 203 mV without any boost
+    simulated = {"psrr": 41.4, "phase_margin": 56.0, "undershoot": 56.1, "undershoot_noboost": 203.0,
+                 "iq_core": 23.5, "psrr_frozen": 27.2}
     control = "z"
+    gate = "vpg"
 
     def drive(self, ctx, load):
         d = ctx.sizing["drive"]
@@ -469,10 +473,15 @@ class FollowerClassAB(Candidate):
         _outer_amp(net, ctx, "vo")
         return net
 
-    def iq(self, ctx, vin):
+    def core_currents(self, ctx):
+        """Currents at 0 mA on VDRV and on VIN, pumps, bias and divider left out."""
         d = ctx.sizing["drive"]
-        drive = (d["pullup_base"] + 3 * d["sensor_bias"]) * ctx.bias_scale + d["pullup_adaptive"] * ctx.standing
-        return _iq(ctx, vin, drive, ctx.sizing["amplifier"]["tail"] * ctx.bias_scale)
+        drive = ((d["pullup_base"] + 3 * d["sensor_bias"]) * ctx.bias_scale
+                 + (d["pullup_adaptive"] + 3 * d["sensor_adaptive"]) * ctx.standing)
+        return drive, ctx.sizing["amplifier"]["tail"] * ctx.bias_scale
+
+    def iq(self, ctx, vin):
+        return _iq(ctx, vin, *self.core_currents(ctx))
 
 
 class FollowerDirect(Candidate):
@@ -480,6 +489,7 @@ class FollowerDirect(Candidate):
     title = "NMOS follower, amplifier driving the pass gate directly"
     simulated = {"psrr": 32.6, "phase_margin": 44.0, "undershoot": 164.0}
     control = "vfb"
+    gate = "vpg"
     tail = 20e-6
     sizing_lines = ("one-stage OTA on VDRV, PMOS input pair 20/1 um, 20 uA tail at ibias = 1.0 uA, "
                     "NMOS mirror load 1 um, output on the pass gate",)
@@ -503,8 +513,11 @@ class FollowerDirect(Candidate):
         net.g("vpg", "vdrv", load_p.gds)
         return net
 
+    def core_currents(self, ctx):
+        return self.tail * ctx.bias_scale, 0.0
+
     def iq(self, ctx, vin):
-        return _iq(ctx, vin, self.tail * ctx.bias_scale, 0.0)
+        return _iq(ctx, vin, *self.core_currents(ctx))
 
 
 class PmosFoldedFvf(Candidate):
@@ -512,6 +525,7 @@ class PmosFoldedFvf(Candidate):
     title = "PMOS pass, folded and cascoded flipped voltage follower"
     simulated = {"psrr": 29.4, "phase_margin": 47.0, "undershoot": 426.0, "iq_core": 106.0}
     control = ("vr", "vout")
+    gate = "x"
     pass_w = 6000.0
     control_bias = 20e-6
     miller = 1e-12
@@ -551,9 +565,11 @@ class PmosFoldedFvf(Candidate):
         _outer_amp(net, ctx, "vr")
         return net
 
+    def core_currents(self, ctx):
+        return 0.0, (3 * self.control_bias + ctx.sizing["amplifier"]["tail"]) * ctx.bias_scale
+
     def iq(self, ctx, vin):
-        return _iq(ctx, vin, 0.0, 3 * self.control_bias * ctx.bias_scale
-                   + ctx.sizing["amplifier"]["tail"] * ctx.bias_scale)
+        return _iq(ctx, vin, *self.core_currents(ctx))
 
 
 class PmosBuffered(Candidate):
@@ -561,6 +577,7 @@ class PmosBuffered(Candidate):
     title = "PMOS pass, buffered two-stage amplifier with adaptive bias"
     simulated = {}
     control = "vfb"
+    gate = "vgp"
     pass_w = 6000.0
     stage1 = 10e-6
     stage2 = 20e-6
@@ -612,10 +629,12 @@ class PmosBuffered(Candidate):
         net.c("a2", "0", buffer.cgd)
         return net
 
-    def iq(self, ctx, vin):
+    def core_currents(self, ctx):
         scale = ctx.bias_scale
-        return _iq(ctx, vin, 0.0, (self.stage1 + self.stage2 + self.buffer_base) * scale
-                   + self.buffer_ratio * ctx.standing)
+        return 0.0, (self.stage1 + self.stage2 + self.buffer_base) * scale + self.buffer_ratio * ctx.standing
+
+    def iq(self, ctx, vin):
+        return _iq(ctx, vin, *self.core_currents(ctx))
 
 
 CANDIDATES = (FollowerDirect(), FollowerClassAB(), PmosFoldedFvf(), PmosBuffered())
@@ -657,11 +676,14 @@ def supply_drive(ctx, which=SUPPLY_NODES, vbst_held=False):
     return {node: (values[node] if node in which else 0.0) for node in SUPPLY_NODES}
 
 
-def psrr_curve(cand, ctx, load=10e-3, rf_shorted=False, vbst_held=False, freqs=PSRR_FREQS, which=SUPPLY_NODES):
-    """VOUT/VIN and VINT/VIN phasors over frequency."""
+def psrr_curve(cand, ctx, load=10e-3, rf_shorted=False, vbst_held=False, freqs=PSRR_FREQS, which=SUPPLY_NODES,
+               frozen_gate=False):
+    """VOUT/VIN and VINT/VIN phasors over frequency; `frozen_gate` holds the pass gate at ac ground."""
     net = cand.build(ctx, load, rf_shorted)
     fixed = supply_drive(ctx, which, vbst_held)
     fixed["test"] = 0.0
+    if frozen_gate:
+        fixed[cand.gate] = 0.0
     rows = []
     for f in freqs:
         v = net.solve(f, fixed)
@@ -782,7 +804,7 @@ def step_follower(ctx, gate_current, state=None, t_end=300e-9, dt=0.01e-9):
     """Euler run of an NMOS follower on the 0.1 to 10 mA ramp.
 
     `gate_current(t, e, dvout_dt, dvpg, state)` returns the current into the pass gate and a charge kicked
-    onto it, for an error e below the starting VOUT and a gate dvpg above its starting voltage. The
+    onto it (None holds the gate), for an error e below the starting VOUT and a gate dvpg above its starting voltage. The
     follower's CGS (and CGB with its body on VOUT) is charged by VGS, CGD (or CGB on VSS) by the gate alone.
     """
     p = ctx.sizing["pass"]
@@ -803,9 +825,12 @@ def step_follower(ctx, gate_current, state=None, t_end=300e-9, dt=0.01e-9):
         c_drain = (point["cgd"] + (point["cgb"] if p["body"] == "vss" else 0.0)) * w
         dvpg = vgs - vgs0 + vout - VOUT
         state["gate_c"] = c_source + c_drain
-        igate, jump = gate_current(t, VOUT - vout, dvout, dvpg, state)
-        # dVG = (i dt + q + C_source dVOUT) / (C_source + C_drain)
-        dvg = (igate * dt + jump + c_source * dvout * dt) / (c_source + c_drain)
+        if gate_current is None:
+            dvg = 0.0
+        else:
+            igate, jump = gate_current(t, VOUT - vout, dvout, dvpg, state)
+            # dVG = (i dt + q + C_source dVOUT) / (C_source + C_drain)
+            dvg = (igate * dt + jump + c_source * dvout * dt) / (c_source + c_drain)
         vout += dvout * dt
         vgs = min(max(vgs + dvg - dvout * dt, low), high)
         if vout < lowest:
@@ -1037,7 +1062,8 @@ def evaluate_corner(cand, ctx, step_dt=0.01e-9):
         margins[load], ugf[load] = pm, f
     t_light = loop_gain(cand, ctx, 0.1e-3)
     t_heavy = loop_gain(cand, ctx, 10e-3)
-    _, vout10, vint10 = rows[0]
+    _, vout10, _ = rows[0]
+    _, vout_front, vint_front = psrr_curve(cand, ctx, freqs=[rows[0][0]], which=("vin_d", "vin_cgd", "bst_src"))[0]
     t0 = dc_loop_gain(t_heavy)
     if cand.key.startswith("follower"):
         op = ctx.pass_op(10e-3 + ctx.standing)
@@ -1045,17 +1071,20 @@ def evaluate_corner(cand, ctx, step_dt=0.01e-9):
     else:
         lecture = line_regulation_pmos(1.0, t0, 1.0)
     step = undershoot(cand, ctx, dt=step_dt)
+    plain = step_classab(ctx, with_boost=False, dt=step_dt) if cand.key == "follower_ab" else step
     return {
+        "undershoot_noboost": plain.undershoot * 1e3, "iq_core": sum(cand.core_currents(ctx)) * 1e6,
         "psrr": least, "psrr_at": at, "psrr_10meg": psrr_at(rows, 10e6),
         "psrr_short": least_short, "psrr_short_at": at_short,
         "psrr_held": psrr_min(held)[0], "psrr_held_short": psrr_min(held_short)[0],
+        "psrr_frozen": psrr_min(psrr_curve(cand, ctx, frozen_gate=True))[0],
         "phase_margin": min(margins[load] for load in LOOP_LOADS if load > 0),
         "phase_margin_noload": margins[0.0], "margins": margins, "ugf": ugf,
         "ugf_light": ugf[0.1e-3], "ugf_heavy": ugf[10e-3],
         "loop_dc": t0, "bandwidth": bandwidth(t_heavy), "bandwidth_light": bandwidth(t_light),
-        "line_network": abs(vout10 / vint10), "line_lecture": lecture,
+        "line_network": abs(vout_front / vint_front), "line_lecture": lecture,
         "undershoot": step.undershoot * 1e3, "kicks": step.kicks,
-        "linear_error": linear_error((STEP_HIGH - STEP_LOW) / STEP_TIME, ugf[0.1e-3], ctx.cout) * 1e3,
+        "linear_error": linear_error((STEP_HIGH - STEP_LOW) / STEP_TIME, ugf[0.1e-3], ctx.cout),
         "vout_min": min(vout_reach(cand, ctx), VOUT * t0 / (1 + t0)),
         "vout_max": VOUT + abs(vout10) * (3.6 - VIN_LOW),
         "cout": ctx.cout * 1e12,
@@ -1077,7 +1106,12 @@ ROW_FIGURES = {
     "undershoot": ("undershoot", "max", "{:.0f}"),
     "cout": ("cout", "max", "{:.0f}"),
     "iq": ("iq", "max", "{:.0f}"),
+    "undershoot_noboost": ("undershoot_noboost", "max", "{:.0f}"),
+    "iq_core": ("iq_core", "max", "{:.1f}"),
+    "psrr_frozen": ("psrr_frozen", "min", "{:.1f}"),
 }
+OWN_FIGURES = {"undershoot_noboost": "undershoot with the boost held off", "iq_core": "core current at 0 mA, uA",
+               "psrr_frozen": "PSRR with the pass gate frozen, dB"}
 
 
 def row_worst(results, row):
@@ -1136,7 +1170,7 @@ def _db_diff(a, b):
 
 
 SIMULATED_TOLERANCE = {"psrr": ("dB", 3.0), "phase_margin": ("deg", 10.0), "undershoot": ("ratio", 1.5),
-                       "iq_core": ("ratio", 1.5)}
+                       "undershoot_noboost": ("ratio", 1.5), "iq_core": ("ratio", 1.5), "psrr_frozen": ("dB", 3.0)}
 
 
 def differs(row, model_value, simulated):
@@ -1195,6 +1229,17 @@ def report(ctxs, results, limits, header_lines=()):
             rows.append(cells)
     out += _table(["corner", "RF", "gds", "CGD", "VBST", "VDRV", "sum dB"], rows)
 
+    out += ["", "PATHS TO VOUT AT 1 MHZ, CHOSEN CORE, 10 mA (VOUT/VIN in dB per path, RF intact)"]
+    rows = []
+    for ctx in ctxs:
+        terms = front_end_terms(candidate(CHOSEN), ctx, 1e6)
+        total = sum(vout for _, vout in terms.values())
+        rows.append([ctx.name] + [f"{network.db(terms[node][1]):.1f}" for node in SUPPLY_NODES]
+                    + [f"{network.db(total):.1f}"])
+    out += _table(["corner", "gds", "CGD", "VBST", "VDRV", "sum dB"], rows)
+    out.append("VDRV carries VIN's ripple through its pump and the VSWD regulator, and reaches VOUT through the "
+               "pull-up and the sensor mirror")
+
     out += ["", "HEADROOM AT VIN = 1.5 V AND 10 mA, CHOSEN SIZING"]
     rows = []
     for ctx in ctxs:
@@ -1237,9 +1282,9 @@ def report(ctxs, results, limits, header_lines=()):
         rows.append([ctx.name, f"{b['cout'] * 1e12:.0f}", f"{b['hold'] * 1e9:.1f}", f"{b['load_at_hold'] * 1e3:.2f}",
                      f"{b['dvgs_at_hold'] * 1e3:.0f}", f"{b['charge_at_hold'] * 1e12:.2f}",
                      f"{b['current_at_hold'] * 1e6:.0f}", f"{b['dvgs_full'] * 1e3:.0f}", f"{b['charge_full'] * 1e12:.2f}",
-                     f"{b['linear_error'] * 1e3:.0f}"])
+                     f"{b['linear_error']:.1f}"])
     out += _table(["corner", "COUT pF", "hold ns", "load mA", "dVGS mV", "charge pC", "current uA",
-                   "full dVGS mV", "full pC", "linear mV"], rows)
+                   "full dVGS mV", "full pC", "linear V"], rows)
     out.append("linear: S / ((2 pi fu)^2 COUT) at the chosen core's crossover at 0.1 mA")
 
     for cand in CANDIDATES:
@@ -1248,14 +1293,15 @@ def report(ctxs, results, limits, header_lines=()):
         rows = []
         for ctx in ctxs:
             r = res[ctx.name]
-            rows.append([ctx.name, f"{r['psrr']:.1f}", f"{r['psrr_at'] / 1e3:.0f}", f"{r['psrr_short']:.1f}",
+            rows.append([ctx.name, f"{r['psrr']:.1f}", f"{r['psrr_at'] / 1e3:.0f}", f"{r['psrr_frozen']:.1f}",
+                         f"{r['psrr_short']:.1f}",
                          f"{r['psrr_held']:.1f}", f"{r['psrr_held_short']:.1f}", f"{r['psrr_10meg']:.1f}",
                          f"{r['phase_margin']:.1f}", f"{r['phase_margin_noload']:.1f}",
                          f"{r['ugf_light'] / 1e6:.2f}", f"{r['ugf_heavy'] / 1e6:.2f}", f"{r['bandwidth']:.0f}",
-                         f"{r['undershoot']:.0f}", f"{r['linear_error']:.0f}", f"{r['vout_min']:.4f}",
+                         f"{r['undershoot']:.0f}", f"{r['linear_error']:.1f}", f"{r['vout_min']:.4f}",
                          f"{max(r['iq'].values()):.0f}"])
-        out += _table(["corner", "PSRR", "at kHz", "RF short", "VBST held", "held short", "10 MHz",
-                       "PM", "PM 0 mA", "UGF 0.1 MHz", "UGF 10 MHz", "BW_A Hz", "under mV", "linear mV",
+        out += _table(["corner", "PSRR", "at kHz", "gate frozen", "RF short", "VBST held", "held short", "10 MHz",
+                       "PM", "PM 0 mA", "UGF 0.1 MHz", "UGF 10 MHz", "BW_A Hz", "under mV", "linear V",
                        "VOUT min", "IQ uA"], rows)
         rows = []
         for ctx in ctxs:
@@ -1264,7 +1310,7 @@ def report(ctxs, results, limits, header_lines=()):
             art_min = min(-network.db(v) for f, v in art if f <= 1e6 * (1 + 1e-9))
             rows.append([ctx.name, f"{r['line_network'] * 1e3:.3f}", f"{r['line_lecture'] * 1e3:.3f}",
                          f"{r['loop_dc']:.0f}", f"{art_min:.1f}", f"{r['psrr']:.1f}"])
-        out += _table(["corner", "line mV/V network", "line mV/V lecture", "loop DC", "article PSRR",
+        out += _table(["corner", "VINT line mV/V network", "mV/V lecture", "loop DC", "article PSRR",
                        "network PSRR"], rows)
 
     out += ["", "QUIESCENT CURRENT OF THE CHOSEN CORE AT 0 mA (uA)"]
@@ -1310,6 +1356,11 @@ def report(ctxs, results, limits, header_lines=()):
                 note = f"simulated {sim:g}" + (", differs" if differs(row, value, sim) else "")
             rows.append([cand.key, row, fmt.format(value), corner,
                          "meets" if judge(value, low, high) else "MISSES", note])
+        for row, about in OWN_FIGURES.items():
+            sim = cand.simulated.get(row)
+            corner, value = row_worst(res, row)
+            note = "" if sim is None else f"simulated {sim:g}" + (", differs" if differs(row, value, sim) else "")
+            rows.append([cand.key, row, ROW_FIGURES[row][2].format(value), corner, about, note])
     out += _table(["candidate", "row", "model", "worst corner", "limit", "probe"], rows)
 
     worst_corner, worst_psrr = worst({name: r["psrr"] for name, r in chosen.items()}, "min")
@@ -1321,4 +1372,78 @@ def report(ctxs, results, limits, header_lines=()):
     out.append(f"least PSRR with RF shorted at any corner: {low_short[1]:.1f} dB at {low_short[0]}; "
                + ("the fault fails the row" if low_short[1] < limits["psrr"][0] else
                   "the fault does not take the row below its limit: a miss"))
+    ctx = by_name[worst_corner]
+    stiff = {**ctx.sizing, "pump_vbst": {**ctx.sizing["pump_vbst"], "cfly": 20e-12}}
+    stiff_ctx = Context(ctx.corner, ctx.tables, stiff, ctx.filter_sizing, ctx.vin)
+    cand = candidate(CHOSEN)
+    intact = psrr_min(psrr_curve(cand, stiff_ctx))[0]
+    shorted = psrr_min(psrr_curve(cand, stiff_ctx, rf_shorted=True))[0]
+    out.append(f"for comparison only, a VBST pump of 2 x 20 pF ({pump_ohm(ctx.fclk, 20e-12):.0f} Ohm) at {worst_corner}: "
+               f"{intact:.1f} dB intact, {shorted:.1f} dB shorted")
     return "\n".join(out) + "\n"
+
+
+# SIZING STUDY
+def parse_variation(text, sizing):
+    """SECTION.KEY=V1,V2,... against the keys that the sizing file has."""
+    name, sep, values = text.partition("=")
+    section, dot, key = name.partition(".")
+    if not sep or not dot or not values:
+        raise ModelError(f"variation {text!r} is not SECTION.KEY=V1,V2")
+    if section not in sizing or key not in sizing[section]:
+        raise ModelError(f"variation {text!r}: the sizing has no {section}.{key}")
+    numbers = []
+    for value in values.split(","):
+        try:
+            number = float(value)
+        except ValueError:
+            raise ModelError(f"variation {text!r}: {value!r} is not a number") from None
+        if not math.isfinite(number) or number < 0:
+            raise ModelError(f"variation {text!r}: {value!r} is not a size")
+        numbers.append(number)
+    return section, key, numbers
+
+
+def varied(sizing, changes):
+    copy = {section: dict(table) if isinstance(table, dict) else table for section, table in sizing.items()}
+    for (section, key), value in changes.items():
+        copy[section][key] = value
+    return copy
+
+
+def study_corner(cand, ctx, step_dt=0.02e-9):
+    margins = {load: crossover(loop_gain(cand, ctx, load))[1] for load in LOOP_LOADS}
+    return {"psrr": psrr_min(psrr_curve(cand, ctx))[0],
+            "phase_margin": min(pm for load, pm in margins.items() if load > 0),
+            "phase_margin_noload": margins[0.0],
+            "undershoot": undershoot(cand, ctx, dt=step_dt).undershoot * 1e3,
+            "vout_min": vout_reach(cand, ctx),
+            "iq": max(cand.iq(ctx, vin) for vin in IQ_VIN) * 1e6}
+
+
+STUDY_ROWS = ("psrr", "phase_margin", "phase_margin_noload", "undershoot", "vout_min", "iq")
+
+
+def study(corner_list, table_source, sizing, filter_sizing, variations, limits, key=CHOSEN):
+    """Worst corner of the chosen core's rows for every combination of the varied sizes."""
+    import itertools
+    cand = candidate(key)
+    tables_by_corner = {corner.name: table_source(corner.name) for corner in corner_list}
+    names = [f"{section}.{item}" for section, item, _ in variations]
+    header = names + [f"{row} {'min' if limits[row][0] is not None else 'max'}" for row in STUDY_ROWS]
+    rows = []
+    for combination in itertools.product(*(values for _, _, values in variations)):
+        changes = {(section, item): value for (section, item, _), value in zip(variations, combination)}
+        trial = varied(sizing, changes)
+        per_corner = {}
+        for corner in corner_list:
+            ctx = Context(corner, tables_by_corner[corner.name], trial, filter_sizing)
+            per_corner[corner.name] = study_corner(cand, ctx)
+        cells = [f"{value:g}" for value in combination]
+        for row in STUDY_ROWS:
+            low, high, _ = limits[row]
+            corner, value = worst({name: r[row] for name, r in per_corner.items()}, "min" if low is not None else "max")
+            mark = "" if judge(value, low, high) else " MISSES"
+            cells.append(f"{value:.4g} {corner}{mark}")
+        rows.append(cells)
+    return "\n".join(_table(header, rows)) + "\n"

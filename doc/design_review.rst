@@ -19,7 +19,7 @@ First review
      - A shunt clamp limited the pump to about 1 pF of flying capacitance, so with RF shorted the pump's own 100 kOhm still filtered VG and the PSRR row moved by less than 1 dB. The short_filter_resistor fault could not fail a correct design.
      - high
      - A stiff pump (two 20 pF flying capacitors in antiphase, about 2.5 kOhm) with VSW folded back and no clamp. With RF shorted the front end at 1 MHz falls from about -12 dB to about -3 dB.
-     - Pending ``ankpsr:fault:short_filter_resistor`` (needs the psrr bench) and ``ankpsr:model`` (the RF-shorted curve). The filter corner of the built cell is printed at every corner by row ``filter_corner`` (bench ``filter``).
+     - The stage-1 model predicts the RF-shorted curve at every corner (runs/model/ldo_model.txt, doc/ldo_model.rst). With the 2 x 3 pF VBST pump the short costs 1.3 dB at the worst corner (51.7 to 50.4 dB), and 8.9 dB even with a 2 x 20 pF pump, so the fault is expected to be a miss for this design. Pending ``ankpsr:fault:short_filter_resistor`` (needs the psrr bench). The filter corner of the built cell is printed at every corner by row ``filter_corner`` (bench ``filter``).
    * - 2
      - At ss_hot_fastrc, 1.5 V and 10 mA the pass device and the wiring take 290 to 320 mV of the 264 mV headroom, and only the PSRR row shows it.
      - high
@@ -29,12 +29,12 @@ First review
      - The CGD path and the gds path reach VINT in phase, so the front end gives only 11.5 to 15.5 dB at 1 MHz, and a PMOS pass device in triode cannot supply the remaining loop gain.
      - high
      - PSRR budget as a phasor sum, at least 29 dB of loop gain at 1 MHz, and a choice among three pass-device candidates by analysis.
-     - The front end of the built cell is measured at every corner by bench ``filter`` (row ``filter_line_1meg``, doc/cascode_filter.rst). The candidates and spec:psrr are pending (``ankpsr:model``, ``ankpsr:core``).
+     - The front end of the built cell is measured at every corner by bench ``filter`` (row ``filter_line_1meg``), and the model of the cell agrees with its .ac within 0.16 dB at all 342 points (runs/model/cell_vs_ac.txt). The model's phasor sum at 1 MHz gives -16.8 to -11.5 dB, the drain path dominating, and its comparison of four candidates is in doc/ldo_model.rst: only the class-AB follower core reaches 40 dB on paper (51.7 dB). spec:psrr is pending (``ankpsr:core``).
    * - 4
      - A 10 MHz loop follows the 0.1 to 10 mA ramp with at least 125 mV of error into 200 pF.
      - high
      - Crossover of at least 18 MHz at 0.1 mA and the lowest COUT, pass-gate slew within 10 ns, amplifier current taken at 0.7 uA.
-     - Pending ``ldo_cascode:spec:undershoot`` and ``ankpsr:model``.
+     - The model prints the linear error at the chosen core's crossover (19 to 128 V at 0.35 to 0.90 MHz) beside the large-signal budget, which replaces the linear one (finding 14). The hand calculation of the ramp error at one point is a unit test (tests/test_model.py, 125 mV at 10 MHz and 200 pF). spec:undershoot is pending.
    * - 5
      - No bench started from VIN = 0, and IBIAS was the only bias, so a zero-current state and a slow VG ramp went unseen.
      - high
@@ -54,7 +54,7 @@ First review
      - A 1.2 MOhm divider and the amplifier's input capacitance put a pole near 2 to 3 MHz, inside the loop.
      - medium
      - A feed-forward capacitor matched to the input node, or a 120 kOhm divider, in the model and the extracted loop bench.
-     - Pending ``ldo_cascode:spec:phase_margin`` and ``ankpsr:model``.
+     - The model carries R1 and R2 (600 kOhm each), CFF (1 pF) and the amplifier's input capacitance on VFB in every candidate's loop (runs/model/ldo_model.txt). In the class-AB core the divider is in the slow outer loop only, so it does not set the phase margin. spec:phase_margin on the extracted netlist is pending.
    * - 9
      - 150 pF of MOS capacitance and 50 pF of MIM become 211 to 219 pF at ff_cold_slowrc.
      - medium
@@ -74,7 +74,7 @@ First review
      - With IBIAS from 0.6 to 1.4 uA an amplifier sized at the low end draws 2.33 times as much at the high end, and IQ fails at ff_hot.
      - medium
      - IBIAS of 1.0 uA within 30 % in the locked corners, and the IQ budget given at 1.3 uA.
-     - Pending ``ldo_cascode:spec:iq``, ``bandgap:spec:ibias_min``, ``bandgap:spec:ibias_max``.
+     - The model scales every bias current with the corner's IBIAS and predicts 165 uA at ibias = 1.3 uA and VIN = 1.5 V (runs/model/ldo_model.txt). Pending ``ldo_cascode:spec:iq``, ``bandgap:spec:ibias_min``, ``bandgap:spec:ibias_max``.
 
 Second review
 -------------
@@ -129,7 +129,7 @@ The crossed-bias corners and the first layout of ``cascode_filter`` were given, 
      - At ss_hot_lowbias an amplifier whose crossover scales with IBIAS falls from 18 MHz to about 10 MHz, so undershoot reaches about 130 mV and PSRR at 1 MHz about 36 dB. Restoring 18 MHz with current puts about 205 uA in the amplifier at ff_hot, over the IQ row.
      - high
      - The stage-1 model budgets crossover, UGF and slew at ss_hot_lowbias and IQ at ff_hot, and prefers a candidate whose crossover at 0.1 mA is set by the pass device or a local loop rather than by IBIAS. The corner stays.
-     - Pending ``ankpsr:review:lowbias_loop``, and spec:undershoot, spec:psrr and spec:iq at the crossed corners once their benches exist.
+     - The model budgets the case (runs/model/ldo_model.txt, section REVIEW CASE lowbias_loop): at ss_hot_lowbias the chosen core crosses at 0.35 MHz at 0.1 mA and 6.12 MHz at 10 mA, because its sensor bias follows the load, and the boost gives 46 mV. IQ at ff_hot is 165 uA. spec:undershoot, spec:psrr and spec:iq at the crossed corners are pending until their benches exist.
    * - C.2
      - No corner paired 0.7 uA with the lowest COUT (cap bcs), where undershoot and phase margin are proven.
      - medium
@@ -154,7 +154,7 @@ The crossed-bias corners and the first layout of ``cascode_filter`` were given, 
      - At the hot ss and ff corners MN_CASC needs 171 to 174 mV to saturate, against 100 mV of budget, and in weak inversion a wider device does not help. Its drain path is then 0.20 and the front end -11.6 dB, at the edge of the budget.
      - low
      - None in the cell. The PSRR budget already allows 0.20 on this path, and the stage-1 model must carry the measured drain path at every corner.
-     - Row ``filter_line_1meg`` at every corner (stretch), and pending ``ankpsr:model``.
+     - Row ``filter_line_1meg`` at every corner (stretch). The model carries the drain path from the tables at every corner (0.105 to 0.221 of VIN at 1 MHz).
    * - C.7
      - The filter corner at ff_cold_slowrc is 5.63 kHz, a time constant of 28.3 us. Five of them are 141 us, longer than the 130 us start-up window the plan gives.
      - low
@@ -192,3 +192,103 @@ These come from the benches themselves, not from a review of the plan.
      - medium
      - Row ``filter_servo`` holds the bench's VIN - VINT between 0.095 and 0.105 V at every corner, and ``ankpsr handcalc`` refuses an op or ac record outside the same band, read from the row.
      - Row ``filter_servo`` at nine corners, fault ``servo_senses_vg`` (runs/cascode_filter/faults.txt), tests/test_handcalc.py.
+
+LDO-core probes and the drive-rail reviews
+------------------------------------------
+
+These findings came from probes of four LDO cores behind the landed ``cascode_filter`` and from two reviews of the resulting changes to the plan. The stage-1 model (doc/ldo_model.rst) now carries the ones it can compute.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With VBST held at ac ground, shorting RF raised the PSRR, so short_filter_resistor could never fail spec:psrr. With VBST following VIN the short took it to 22.2 dB.
+     - high
+     - Every supply-rejection bench of the LDO drives VBST from the averaged pump. The filter benches keep VBST held and say so.
+     - The model drives VBST from the averaged pump and prints PSRR with VBST held and following, RF intact and shorted, at every corner. With the chosen 2 x 3 pF pump holding VBST changes the prediction by at most 0.1 dB, and the short costs 1.3 dB at the worst corner. Pending ``ankpsr:fault:short_filter_resistor`` and ``ldo_cascode:spec:psrr``.
+   * - 14
+     - At 0.1 mA the pass device is in weak inversion, so no linear loop inside the current budget follows the ramp; the core undershot by 164 mV.
+     - high
+     - A large-signal budget: COUT alone holds 60 mV for about 14 ns, and the gate must be charged by a boosted drive.
+     - The model budgets the hold time (13.8 to 14.6 ns), the gate travel by then (65 to 113 mV, 0.65 to 1.17 pC) and the current needed (46 to 82 uA), and runs a large-signal step of each core (runs/model/ldo_model.txt). Its comparison with the step bench at one point is pending (``ldo_cascode:spec:undershoot``).
+   * - 15
+     - The drive's 89 uA on VBST through 2.5 kOhm took 0.22 V off VG, and VOUT fell to 1.141 to 1.149 V.
+     - high
+     - VBST feeds the filter only; the drive and the boost run from VDRV.
+     - The model repeats the case at every corner: 0.22 to 0.24 V off VG with a 2 x 20 pF pump and VOUT at 0.99 to 1.07 V by its cruder estimate, while the drive on VDRV leaves the pull-up 0.11 to 0.30 V of margin. spec:vout_min at ss_cold_highbias is pending.
+   * - 16
+     - The boost's 2.4 pC had no reservoir behind it.
+     - high
+     - The boost draws from CDRV (80 pF) or injects charge capacitively.
+     - The model's headroom takes a 30 mV kick dip off VDRV and its step uses kicks from a regulated swing. Pending ``ldo_cascode:spec:undershoot``.
+   * - 17
+     - The PSRR row could pass on the averaged pump alone.
+     - medium
+     - The locked row psrr_real_pump.
+     - Pending ``ldo_cascode:spec:psrr_real_pump``. The model does not model the switched pump.
+   * - 18
+     - Quiescent current was budgeted at VIN = 3.6 V, where the pumps idle.
+     - medium
+     - The iq row runs at 1.5, 2.5, 3.0 and 3.6 V, and VDRV's load counts twice.
+     - The model counts VDRV's load twice below the fold-back knee and gives 141 to 165 uA at 1.5 V and 103 to 120 uA at 3.6 V (runs/model/ldo_model.txt). Pending ``ldo_cascode:spec:iq``.
+   * - 19
+     - The pass gate travels twice the budgeted 90 mV.
+     - low
+     - The budget gives the full travel and stage 1 takes it from the tables.
+     - The model gives 134 to 209 mV with the body on VSS and 141 to 229 mV in the isolbox, 1.55 to 2.65 pC, with the 81 uA of bleeder and divider (runs/model/ldo_model.txt). The tables' gate charge agrees with a direct simulation of a 50-finger device within 1.3 % (runs/model/tables_check.txt).
+   * - 20
+     - A proportional boost chain needed about 20 ns to reach 100 uA.
+     - high
+     - The boost is budgeted by latency.
+     - The model's step uses a 3 ns comparator latency. Pending ``ldo_cascode:spec:undershoot``.
+   * - 21
+     - Without the class-AB sensors and the adaptive pull-up the PSRR fell to 24.4 to 30.1 dB.
+     - high
+     - The full class-AB drive stays.
+     - The model's class-AB core keeps both and gives 51.7 dB. Pending ``ldo_cascode:spec:psrr``.
+   * - 22
+     - A plain doubler put twice VIN's ripple on the drive rail.
+     - high
+     - VDRV = VIN + VSWD with a regulated swing and a cascoded pull-up.
+     - The model's VDRV carries VIN's ripple plus 30 % on VSWD, and its path reaches -61.9 dB at VOUT at 1 MHz. Pending ``ldo_cascode:spec:psrr``.
+   * - 23
+     - A charge kick met the step at five of six corners; its threshold fired at rest at ff_cold_slowrc.
+     - high
+     - Threshold from matched long devices, long-channel bias mirrors, and a second step in the bench.
+     - Pending ``ldo_cascode:spec:undershoot``.
+   * - 24
+     - The class-AB drive was poorly damped at 0 mA.
+     - high
+     - The bleeder is sized for the margin at 0 mA.
+     - The model gives 37.3 to 48.7 degrees at 0 mA with an 80 uA bleeder, and 11.7 degrees with 20 uA (runs/model/study_bleeder.txt). Pending ``ldo_cascode:spec:phase_margin_noload``.
+   * - 25
+     - VDRV left the pull-up 0.22 to 0.28 V at ss_cold with the pass device's body on VSS.
+     - high
+     - The pass device goes into an isolbox with its body on VOUT.
+     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.14 V (ss_hot_fastrc), in the isolbox it keeps 0.11 to 0.30 V, 0.15 V at ss_cold. Pending ``ldo_cascode:spec:psrr`` and ``ldo_cascode:spec:vout_min``.
+   * - 26
+     - A down-kick resting on VDRV couples its ripple onto the pass gate.
+     - medium
+     - The down side rests on a quiet node or pulls down by discharge.
+     - The model's kick capacitors rest on a quiet node. Pending ``ldo_cascode:spec:psrr``.
+   * - 27
+     - A fixed 1 pC kick is too large for a small step.
+     - medium
+     - Kicks of at most 0.5 pC, fired only while VOUT falls.
+     - The model gives 0.52 to 0.93 pC for the 0.1 to 1 mA step, above one 0.5 pC quantum at every corner. Pending ``ldo_cascode:spec:undershoot``.
+   * - 28
+     - The boost's down side fires throughout start-up.
+     - medium
+     - The boost is held off until power-good.
+     - Pending ``ldo_cascode:spec:startup``.
+   * - 29
+     - Real-pump benches at nine corners do not fit the CI budget.
+     - medium
+     - A switch across RF during start-up, the fewest clock periods, each bench timed.
+     - Pending ``ankpsr:pump``.

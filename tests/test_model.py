@@ -240,7 +240,8 @@ def test_iq_counts_vdrv_twice_below_knee(ctx):
     cand = model.candidate(model.CHOSEN)
     below, above = cand.iq(ctx, 1.5), cand.iq(ctx, 3.6)
     d = ctx.sizing["drive"]
-    drive = (d["pullup_base"] + 3 * d["sensor_bias"]) * ctx.bias_scale + d["pullup_adaptive"] * ctx.standing
+    drive = ((d["pullup_base"] + 3 * d["sensor_bias"]) * ctx.bias_scale
+             + (d["pullup_adaptive"] + 3 * d["sensor_adaptive"]) * ctx.standing)
     switching = ctx.sizing["bias"]["switching"]
     assert below - above == pytest.approx(drive + switching, rel=1e-9)
 
@@ -285,3 +286,109 @@ def test_cli_garbled_table(tmp_path, capsys):
 def test_cli_unknown_corner(capsys):
     assert main(["model", "--corner", "nokit_corner"]) == 2
     assert "no corner" in capsys.readouterr().err
+
+
+# COMMITTED RECORDS
+def _record(path):
+    lines = (ROOT / path).read_text().splitlines(keepends=True)
+    assert lines and lines[0].startswith("# ankpsr model")
+    return "".join(lines[1:])
+
+
+def test_model_record_is_current(capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert main(["model"]) == 0
+    assert capsys.readouterr().out == _record("runs/model/ldo_model.txt")
+
+
+def test_cell_record_is_current(capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert main(["model", "--compare-cell", "runs/model/filter_sweep_extracted.txt"]) == 0
+    assert capsys.readouterr().out == _record("runs/model/cell_vs_ac.txt")
+
+
+# SECOND SIMULATION OF THE STEP
+STEP_DECK = """* pass device on the load ramp with its gate held
+{header}
+Vint vint 0 1.4
+Vg vg 0 {vg}
+Xpass vint vg vout vout sg13_hv_nmos w=500u l=0.45u ng=50 m=20
+Cout vout 0 {cout}
+Iload vout 0 pwl(0 {low} 100n {high})
+.ic v(vout)=1.2
+.control
+set num_threads=1
+tran 0.05n 300n uic
+meas tran vmin min v(vout)
+.endc
+.end
+"""
+
+
+def test_held_gate_step_against_ngspice(tmp_path):
+    """The Euler step with the gate held, against ngspice on the same device, COUT and ramp at tt."""
+    from ankpsr import tables
+    root_corners = corners.load(ROOT / "signoff/ldo_cascode.toml")
+    corner = corners.find(root_corners, "tt")
+    sizing = model.load_sizing(ROOT / "layout/ldo_cascode.toml")
+    sizing = {**sizing, "bleeder": {"current": 1e-6}, "divider": {**sizing["divider"], "r1": 1e9, "r2": 1e9}}
+    ctx = model.Context(corner, tables.load(ROOT / "tables", "tt"), sizing,
+                        load_cascode_filter(ROOT / sizing["cascode_filter"]["sizing"]))
+    held = model.step_follower(ctx, None, dt=0.02e-9)
+    curve = ctx.tables.mos(model.NMOS, 0.45, ctx.vint - model.VOUT, 0.0)
+    vgs = curve.at_current((model.STEP_LOW + ctx.standing) / 10000 * 1e6)["vgs_v"]
+    deck = STEP_DECK.format(header=corners.header(corner), vg=model.VOUT + vgs, cout=ctx.cout,
+                            low=model.STEP_LOW + ctx.standing, high=model.STEP_HIGH + ctx.standing)
+    log = tables.run_ngspice(tmp_path / "step", deck)
+    direct = model.VOUT - float(log.split("vmin")[1].split("=")[1].split()[0])
+    # the held gate leaves VOUT to fall by the pass device's VGS rise, about 170 mV
+    assert 0.1 < direct < 0.3
+    assert held.undershoot == pytest.approx(direct, rel=0.05)
+
+
+def test_crossover_takes_the_last_fall():
+    # a loop gain that dips through 1, rises and falls again: the margin is read at the last fall
+    rows = [(1.0, 10.0 + 0j), (2.0, 0.5 + 0j), (3.0, 5.0 + 0j), (4.0, 0.2 + 0j)]
+    f, _ = model.crossover(rows)
+    assert 3.0 < f < 4.0
+    f, _ = model.crossover([(1.0, 10.0 + 0j), (2.0, 5.0 + 0j), (3.0, 0.5 + 0j), (4.0, 0.2 + 0j)])
+    assert 2.0 < f < 3.0
+
+
+def test_psrr_min_in_both_orders():
+    a = [(10.0, 0.01, 0.1), (1e6, 0.001, 0.1)]
+    b = [(10.0, 0.001, 0.1), (1e6, 0.01, 0.1)]
+    assert model.psrr_min(a) == pytest.approx((40.0, 10.0))
+    assert model.psrr_min(b) == pytest.approx((40.0, 1e6))
+
+
+def test_psrr_min_ignores_points_above_1meg():
+    rows = [(1e6, 0.001, 0.1), (10e6, 0.1, 0.1)]
+    assert model.psrr_min(rows)[0] == pytest.approx(60.0)
+    with pytest.raises(model.ModelError):
+        model.psrr_min([(10e6, 0.1, 0.1)])
+
+
+# SIZING STUDY
+@pytest.mark.parametrize("text", ["bleeder.current", "bleeder=1", "bleeder.current=", "nokit.w=1",
+                                  "bleeder.nokit=1", "bleeder.current=1e-6,x", "bleeder.current=-1", "bleeder.current=nan"])
+def test_variation_refusals(ctx, text):
+    with pytest.raises(model.ModelError):
+        model.parse_variation(text, ctx.sizing)
+
+
+def test_variation_leaves_the_start_alone(ctx):
+    section, key, values = model.parse_variation("bleeder.current=20e-6,80e-6", ctx.sizing)
+    assert (section, key, values) == ("bleeder", "current", [20e-6, 80e-6])
+    trial = model.varied(ctx.sizing, {(section, key): 20e-6})
+    assert trial["bleeder"]["current"] == 20e-6
+    assert ctx.sizing["bleeder"]["current"] != 20e-6
+
+
+def test_study_rows(ctx):
+    limits = model.load_limits(ROOT / "signoff/ldo_cascode.limits.toml")
+    text = model.study([ctx.corner], lambda name: ctx.tables, ctx.sizing, ctx.filter_sizing,
+                       [("bleeder", "current", [20e-6, 80e-6])], limits)
+    lines = text.splitlines()
+    assert lines[0].split()[:3] == ["bleeder.current", "psrr", "min"]
+    assert len(lines) == 4 and lines[2].split()[0] == "2e-05" and lines[3].split()[0] == "8e-05"

@@ -4,6 +4,8 @@ ankpsr sizes analog blocks on IHP SG13G2 and proves each choice in ngspice. Its 
 
 The first cell built is `cascode_filter`: the follower MN_CASC, the filter resistor RF (rhigh) and the filter capacitor CF (cap_cmim). Its sizes live in `layout/cascode_filter.toml`, which both the layout generator and the schematic writer read. The design notes are in `doc/`.
 
+The stage-1 model, `ankpsr model`, predicts the binding rows of the whole LDO from device tables measured with ngspice at every corner (`tables/`), compares four candidate cores, and starts from the hand-sized design in `layout/ldo_cascode.toml` (doc/ldo_model.rst).
+
 ## Use
 
 Run the sign-off, which first builds every layout and netlist:
@@ -14,7 +16,7 @@ Run the tests:
 
     make test
 
-Either command works as the first one on a fresh clone. Both build `.venv/` once from the machine's `python3` and install the package with its test extras into it (jinja2, pytest and the klayout module, from PyPI), so nothing is installed into the machine's own Python. A change to `pyproject.toml` rebuilds it, and `make distclean` removes it with `build/`.
+Either command works as the first one on a fresh clone. Both build `.venv/` once from the machine's `python3` and install the package with its test extras into it (jinja2, pytest, the klayout module and matplotlib, from PyPI), so nothing is installed into the machine's own Python. A change to `pyproject.toml` rebuilds it, and `make distclean` removes it with `build/`.
 
 ## Tools
 
@@ -36,5 +38,7 @@ These must already be on the machine:
 | `make signoff` | builds and runs `signoff run` on both configurations |
 | `make views` | copies the built schematic and netlist over the committed ones after a sizing change |
 | `make filter-runs` | reruns the cascode_filter benches and the hand calculation into `runs/cascode_filter/` |
+| `make tables` | measures the device tables of every corner with ngspice into `tables/` |
+| `make model-runs` | reruns the stage-1 model, its PSRR plot and the cell comparison into `runs/model/` and `doc/` |
 
 `.ci/run` installs the Debian packages that the two commands need, runs `make test` and `make signoff` on a fresh clone, fails unless both configurations end in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints `signoff/pending` and the time of each step.
