@@ -116,10 +116,11 @@ model-runs: $(VENV)/ready
 	  $(ANKPSR) model --compare-cell $(MODEL_RUNS)/filter_sweep_extracted.txt; } > $(MODEL_RUNS)/cell_vs_ac.txt
 
 # Sizing studies around the hand-sized start, cited by doc/ldo_model.rst
-STUDIES := bleeder latency drive vswd_ripple
+STUDIES := bleeder latency drive kick vswd_ripple
 STUDY_bleeder := --vary bleeder.current=20e-6,50e-6,80e-6
 STUDY_latency := --vary boost.trigger_delay_s=2e-9,3e-9,5e-9,8e-9
-STUDY_drive := --vary drive.z_cap=3e-12,5e-12,8e-12 --vary drive.sensor_adaptive=5e-4,1e-3
+STUDY_drive := --vary drive.z_cap=3e-12,4e-12,6e-12 --vary drive.sensor_adaptive=5e-4,7e-4,1e-3,1.4e-3
+STUDY_kick := --vary boost.kick_swing_v=1.2,1.6,2.0 --vary drive.pullup_base=10e-6,12e-6
 STUDY_vswd_ripple := --vary pump_vdrv.vswd_ripple=0,0.3,1
 
 .PHONY: model-study

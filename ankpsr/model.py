@@ -39,7 +39,7 @@ _REQUIRED = {
     "pass": ("model", "w", "l", "body"),
     "drive": ("buffer_w", "buffer_l", "pullup_base", "pullup_adaptive", "pullup_l", "pullup_cascode_l",
               "pullup_w", "pullup_mirror_ratio", "boost_cap", "sensor_bias", "sensor_adaptive", "sensor_w", "sensor_l", "mirror_l", "mirror_w", "z_cap"),
-    "boost": ("current", "threshold_v", "reference_tau_s", "quantum_c", "quanta", "kick_swing_v", "trigger_delay_s"),
+    "boost": ("current", "standing", "rail_cap", "threshold_v", "reference_tau_s", "quantum_c", "quanta", "kick_swing_v", "trigger_delay_s"),
     "amplifier": ("tail", "input_w", "input_l", "load_l", "out_cap"),
     "divider": ("model", "w", "r1", "r2", "cff"),
     "cout": ("mos_area_um2", "mim_area_um2", "isolation_pf"),
@@ -437,8 +437,9 @@ class FollowerClassAB(Candidate):
 
     @staticmethod
     def kick_c(ctx):
+        """All the kick capacitors on one node: one per quantum."""
         boost = ctx.sizing["boost"]
-        return boost["quantum_c"] / boost["kick_swing_v"]
+        return boost["quanta"] * boost["quantum_c"] / boost["kick_swing_v"]
 
     def build(self, ctx, load, rf_shorted=False, broken=False):
         net = Network()
@@ -475,10 +476,7 @@ class FollowerClassAB(Candidate):
 
     def core_currents(self, ctx):
         """Currents at 0 mA on VDRV and on VIN, pumps, bias and divider left out."""
-        d = ctx.sizing["drive"]
-        drive = ((d["pullup_base"] + 3 * d["sensor_bias"]) * ctx.bias_scale
-                 + (d["pullup_adaptive"] + 3 * d["sensor_adaptive"]) * ctx.standing)
-        return drive, ctx.sizing["amplifier"]["tail"] * ctx.bias_scale
+        return drive_current(ctx, 0.0), ctx.sizing["amplifier"]["tail"] * ctx.bias_scale
 
     def iq(self, ctx, vin):
         return _iq(ctx, vin, *self.core_currents(ctx))
@@ -663,9 +661,11 @@ def _iq(ctx, vin, on_vdrv, on_vin):
     bias = ctx.sizing["bias"]
     pumping = vin < fold_back_knee(pump["vswd"])
     swing = max(0.0, min(pump["vswd"], 3.6 - vin)) / pump["vswd"]
+    # half the switching is level shifters and clock buffers on VIN, half the bottom-plate drivers on the swing
+    switching = bias["switching"] * (0.5 * vin / VIN_LOW + 0.5 * swing)
     return ((2 if pumping else 1) * on_vdrv + on_vin
             + bias["replica_vsw"] * ctx.bias_scale / 1.3
-            + ctx.standing + bias["switching"] * swing)
+            + ctx.standing + switching)
 
 
 # SMALL-SIGNAL ANALYSES
@@ -746,6 +746,13 @@ def crossover(rows):
     if found is None:
         raise ModelError("loop gain does not fall through 1 in the frequency range")
     return found
+
+
+def loop_at(rows, freq):
+    for f, t in rows:
+        if abs(f / freq - 1) < 1e-6:
+            return t
+    raise ModelError(f"no loop-gain point at {freq} Hz")
 
 
 def dc_loop_gain(rows):
@@ -954,8 +961,13 @@ def undershoot_budget(ctx, fu_hz=None):
 
 # HEADROOM AT VIN = 1.5 V
 def drive_current(ctx, load):
+    """Every branch on VDRV: the pull-up and its diode, the sensors with the NMOS side's mirror, and the boost's
+    standing bias (comparator, reference and kick rail)."""
     d = ctx.sizing["drive"]
-    return (d["pullup_base"] + 3 * d["sensor_bias"]) * ctx.bias_scale + d["pullup_adaptive"] * (load + ctx.standing)
+    through = load + ctx.standing
+    pullup = d["pullup_base"] * ctx.bias_scale + d["pullup_adaptive"] * through
+    sensor = d["sensor_bias"] * ctx.bias_scale + d["sensor_adaptive"] * through
+    return pullup * (1 + 1 / d["pullup_mirror_ratio"]) + 3 * sensor + ctx.sizing["boost"]["standing"] * ctx.bias_scale
 
 
 def vdrv_loaded(ctx, load):
@@ -1021,7 +1033,8 @@ def area(ctx):
     items = {
         "CF": fs.cf.w * fs.cf.l * fs.cf.units,
         "VBST pump": 2 * s["pump_vbst"]["cfly"] / density,
-        "VDRV pump and CDRV": (2 * s["pump_vdrv"]["cfly"] + s["pump_vdrv"]["cdrv"]) / (density + cox),
+        "VDRV pump, CDRV and kick rail": (2 * s["pump_vdrv"]["cfly"] + s["pump_vdrv"]["cdrv"] + s["boost"]["rail_cap"])
+        / (density + cox),
         "COUT": max(s["cout"]["mos_area_um2"], s["cout"]["mim_area_um2"]),
         "MN_CASC with ring": 25000.0 * ctx.casc_w / 12000.0,
         "pass device in its isolbox": 30000.0 * s["pass"]["w"] / 10000.0,
@@ -1070,6 +1083,7 @@ def evaluate_corner(cand, ctx, step_dt=0.01e-9):
         lecture = line_regulation_nmos(1.0, t0, 1.0, op.gm, 1.0 / op.gds)
     else:
         lecture = line_regulation_pmos(1.0, t0, 1.0)
+    frozen = psrr_curve(cand, ctx, frozen_gate=True)
     step = undershoot(cand, ctx, dt=step_dt)
     plain = step_classab(ctx, with_boost=False, dt=step_dt) if cand.key == "follower_ab" else step
     return {
@@ -1077,7 +1091,8 @@ def evaluate_corner(cand, ctx, step_dt=0.01e-9):
         "psrr": least, "psrr_at": at, "psrr_10meg": psrr_at(rows, 10e6),
         "psrr_short": least_short, "psrr_short_at": at_short,
         "psrr_held": psrr_min(held)[0], "psrr_held_short": psrr_min(held_short)[0],
-        "psrr_frozen": psrr_min(psrr_curve(cand, ctx, frozen_gate=True))[0],
+        "psrr_frozen": psrr_min(frozen)[0], "psrr_frozen_1meg": psrr_at(frozen, 1e6),
+        "loop_1meg": network.db(1 + loop_at(t_heavy, 1e6)),
         "phase_margin": min(margins[load] for load in LOOP_LOADS if load > 0),
         "phase_margin_noload": margins[0.0], "margins": margins, "ugf": ugf,
         "ugf_light": ugf[0.1e-3], "ugf_heavy": ugf[10e-3],
@@ -1303,6 +1318,12 @@ def report(ctxs, results, limits, header_lines=()):
         out += _table(["corner", "PSRR", "at kHz", "gate frozen", "RF short", "VBST held", "held short", "10 MHz",
                        "PM", "PM 0 mA", "UGF 0.1 MHz", "UGF 10 MHz", "BW_A Hz", "under mV", "linear V",
                        "VOUT min", "IQ uA"], rows)
+        rows = []
+        for ctx in ctxs:
+            r = res[ctx.name]
+            rows.append([ctx.name, f"{r['psrr_frozen_1meg']:.1f}", f"{r['loop_1meg']:.1f}",
+                         f"{r['psrr_frozen_1meg'] + r['loop_1meg']:.1f}", f"{psrr_at(r['curve'], 1e6):.1f}"])
+        out += _table(["corner", "frozen at 1 MHz", "|1+T| at 1 MHz dB", "sum", "PSRR at 1 MHz"], rows)
         rows = []
         for ctx in ctxs:
             r = res[ctx.name]

@@ -162,6 +162,11 @@ Hand calculation
 
 The comparison fails past 15 % on the corner and 1 dB on the floor, so a factor of two in either, a swapped source, or a sign error fails it. tests/test_handcalc.py runs it on the committed records.
 
+Small-signal model at every corner
+----------------------------------
+
+The stage-1 model carries the same two-node circuit with MN_CASC, RF and CF taken from the device tables instead of from the operating point (doc/ldo_model.rst). Bench ``filter_sweep`` prints VINT/VIN with VBST held and VG/VBST with VIN held from 10 Hz to 10 MHz at all nine corners. With a tolerance of 1.0 dB, all 342 points of the extracted cell agree, the worst by 0.16 dB (runs/model/cell_vs_ac.txt).
+
 What was not run
 ----------------
 

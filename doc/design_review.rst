@@ -19,7 +19,7 @@ First review
      - A shunt clamp limited the pump to about 1 pF of flying capacitance, so with RF shorted the pump's own 100 kOhm still filtered VG and the PSRR row moved by less than 1 dB. The short_filter_resistor fault could not fail a correct design.
      - high
      - A stiff pump (two 20 pF flying capacitors in antiphase, about 2.5 kOhm) with VSW folded back and no clamp. With RF shorted the front end at 1 MHz falls from about -12 dB to about -3 dB.
-     - The stage-1 model predicts the RF-shorted curve at every corner (runs/model/ldo_model.txt, doc/ldo_model.rst). With the 2 x 3 pF VBST pump the short costs 1.3 dB at the worst corner (51.7 to 50.4 dB), and 8.9 dB even with a 2 x 20 pF pump, so the fault is expected to be a miss for this design. Pending ``ankpsr:fault:short_filter_resistor`` (needs the psrr bench). The filter corner of the built cell is printed at every corner by row ``filter_corner`` (bench ``filter``).
+     - The stage-1 model predicts the RF-shorted curve at every corner (runs/model/ldo_model.txt, doc/ldo_model.rst). With the 2 x 3 pF VBST pump the short costs 1.7 dB at the worst corner (51.8 to 50.1 dB), and 7.5 dB with a 2 x 20 pF pump, so the fault is expected to be a miss for this design. Pending ``ankpsr:fault:short_filter_resistor`` (needs the psrr bench). The filter corner of the built cell is printed at every corner by row ``filter_corner`` (bench ``filter``).
    * - 2
      - At ss_hot_fastrc, 1.5 V and 10 mA the pass device and the wiring take 290 to 320 mV of the 264 mV headroom, and only the PSRR row shows it.
      - high
@@ -29,12 +29,12 @@ First review
      - The CGD path and the gds path reach VINT in phase, so the front end gives only 11.5 to 15.5 dB at 1 MHz, and a PMOS pass device in triode cannot supply the remaining loop gain.
      - high
      - PSRR budget as a phasor sum, at least 29 dB of loop gain at 1 MHz, and a choice among three pass-device candidates by analysis.
-     - The front end of the built cell is measured at every corner by bench ``filter`` (row ``filter_line_1meg``), and the model of the cell agrees with its .ac within 0.16 dB at all 342 points (runs/model/cell_vs_ac.txt). The model's phasor sum at 1 MHz gives -16.8 to -11.5 dB, the drain path dominating, and its comparison of four candidates is in doc/ldo_model.rst: only the class-AB follower core reaches 40 dB on paper (51.7 dB). spec:psrr is pending (``ankpsr:core``).
+     - The front end of the built cell is measured at every corner by bench ``filter`` (row ``filter_line_1meg``), and the model of the cell agrees with its .ac within 0.16 dB at all 342 points (runs/model/cell_vs_ac.txt). The model's phasor sum at 1 MHz gives -16.8 to -11.5 dB, the drain path dominating, and its comparison of four candidates is in doc/ldo_model.rst: only the class-AB follower core reaches 40 dB on paper (51.8 dB). spec:psrr is pending (``ankpsr:core``).
    * - 4
      - A 10 MHz loop follows the 0.1 to 10 mA ramp with at least 125 mV of error into 200 pF.
      - high
      - Crossover of at least 18 MHz at 0.1 mA and the lowest COUT, pass-gate slew within 10 ns, amplifier current taken at 0.7 uA.
-     - The model prints the linear error at the chosen core's crossover (19 to 128 V at 0.35 to 0.90 MHz) beside the large-signal budget, which replaces the linear one (finding 14). The hand calculation of the ramp error at one point is a unit test (tests/test_model.py, 125 mV at 10 MHz and 200 pF). spec:undershoot is pending.
+     - The model prints the linear error at the chosen core's crossover (19 to 117 V at 0.37 to 0.90 MHz) beside the large-signal budget, which replaces the linear one (finding 14). The hand calculation of the ramp error at one point is a unit test (tests/test_model.py, 125 mV at 10 MHz and 200 pF). spec:undershoot is pending.
    * - 5
      - No bench started from VIN = 0, and IBIAS was the only bias, so a zero-current state and a slow VG ramp went unseen.
      - high
@@ -129,7 +129,7 @@ The crossed-bias corners and the first layout of ``cascode_filter`` were given, 
      - At ss_hot_lowbias an amplifier whose crossover scales with IBIAS falls from 18 MHz to about 10 MHz, so undershoot reaches about 130 mV and PSRR at 1 MHz about 36 dB. Restoring 18 MHz with current puts about 205 uA in the amplifier at ff_hot, over the IQ row.
      - high
      - The stage-1 model budgets crossover, UGF and slew at ss_hot_lowbias and IQ at ff_hot, and prefers a candidate whose crossover at 0.1 mA is set by the pass device or a local loop rather than by IBIAS. The corner stays.
-     - The model budgets the case (runs/model/ldo_model.txt, section REVIEW CASE lowbias_loop): at ss_hot_lowbias the chosen core crosses at 0.35 MHz at 0.1 mA and 6.12 MHz at 10 mA, because its sensor bias follows the load, and the boost gives 46 mV. IQ at ff_hot is 165 uA. spec:undershoot, spec:psrr and spec:iq at the crossed corners are pending until their benches exist.
+     - The model budgets the case (runs/model/ldo_model.txt, section REVIEW CASE lowbias_loop): at ss_hot_lowbias the chosen core crosses at 0.37 MHz at 0.1 mA and 6.84 MHz at 10 mA, because its sensor bias follows the load, and the boost gives 46 mV. IQ at ff_hot is 182 uA. spec:undershoot, spec:psrr and spec:iq at the crossed corners are pending until their benches exist.
    * - C.2
      - No corner paired 0.7 uA with the lowest COUT (cap bcs), where undershoot and phase margin are proven.
      - medium
@@ -211,7 +211,7 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - With VBST held at ac ground, shorting RF raised the PSRR, so short_filter_resistor could never fail spec:psrr. With VBST following VIN the short took it to 22.2 dB.
      - high
      - Every supply-rejection bench of the LDO drives VBST from the averaged pump. The filter benches keep VBST held and say so.
-     - The model drives VBST from the averaged pump and prints PSRR with VBST held and following, RF intact and shorted, at every corner. With the chosen 2 x 3 pF pump holding VBST changes the prediction by at most 0.1 dB, and the short costs 1.3 dB at the worst corner. Pending ``ankpsr:fault:short_filter_resistor`` and ``ldo_cascode:spec:psrr``.
+     - The model drives VBST from the averaged pump and prints PSRR with VBST held and following, RF intact and shorted, at every corner. With the chosen 2 x 3 pF pump holding VBST changes the prediction by at most 0.4 dB, and the short costs 1.7 dB at the worst corner. Pending ``ankpsr:fault:short_filter_resistor`` and ``ldo_cascode:spec:psrr``.
    * - 14
      - At 0.1 mA the pass device is in weak inversion, so no linear loop inside the current budget follows the ramp; the core undershot by 164 mV.
      - high
@@ -221,7 +221,7 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - The drive's 89 uA on VBST through 2.5 kOhm took 0.22 V off VG, and VOUT fell to 1.141 to 1.149 V.
      - high
      - VBST feeds the filter only; the drive and the boost run from VDRV.
-     - The model repeats the case at every corner: 0.22 to 0.24 V off VG with a 2 x 20 pF pump and VOUT at 0.99 to 1.07 V by its cruder estimate, while the drive on VDRV leaves the pull-up 0.11 to 0.30 V of margin. spec:vout_min at ss_cold_highbias is pending.
+     - The model repeats the case at every corner with the start's whole drive current (134 to 144 uA): 0.33 to 0.36 V off VG with a 2 x 20 pF pump and VOUT at 0.87 to 0.95 V by its cruder estimate, while the drive on VDRV leaves the pull-up 0.05 to 0.25 V of margin. spec:vout_min at ss_cold_highbias is pending.
    * - 16
      - The boost's 2.4 pC had no reservoir behind it.
      - high
@@ -236,7 +236,7 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - Quiescent current was budgeted at VIN = 3.6 V, where the pumps idle.
      - medium
      - The iq row runs at 1.5, 2.5, 3.0 and 3.6 V, and VDRV's load counts twice.
-     - The model counts VDRV's load twice below the fold-back knee and gives 141 to 165 uA at 1.5 V and 103 to 120 uA at 3.6 V (runs/model/ldo_model.txt). Pending ``ldo_cascode:spec:iq``.
+     - The model counts VDRV's load twice below the fold-back knee and gives 150 to 182 uA at 1.5 V and 143 to 165 uA at 3.6 V (runs/model/ldo_model.txt). Pending ``ldo_cascode:spec:iq``.
    * - 19
      - The pass gate travels twice the budgeted 90 mV.
      - low
@@ -251,12 +251,12 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - Without the class-AB sensors and the adaptive pull-up the PSRR fell to 24.4 to 30.1 dB.
      - high
      - The full class-AB drive stays.
-     - The model's class-AB core keeps both and gives 51.7 dB. Pending ``ldo_cascode:spec:psrr``.
+     - The model's class-AB core keeps both and gives 51.8 dB. Pending ``ldo_cascode:spec:psrr``.
    * - 22
      - A plain doubler put twice VIN's ripple on the drive rail.
      - high
      - VDRV = VIN + VSWD with a regulated swing and a cascoded pull-up.
-     - The model's VDRV carries VIN's ripple plus 30 % on VSWD, and its path reaches -61.9 dB at VOUT at 1 MHz. Pending ``ldo_cascode:spec:psrr``.
+     - The model's VDRV carries VIN's ripple plus 30 % on VSWD, and its path reaches -52.5 dB at VOUT at 1 MHz, as large as the drain path at the hot corners. The VSWD study gives 54.0 to 48.1 dB of PSRR for none to all of VIN's ripple on VSWD (runs/model/study_vswd_ripple.txt). Pending ``ldo_cascode:spec:psrr``.
    * - 23
      - A charge kick met the step at five of six corners; its threshold fired at rest at ff_cold_slowrc.
      - high
@@ -266,12 +266,12 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - The class-AB drive was poorly damped at 0 mA.
      - high
      - The bleeder is sized for the margin at 0 mA.
-     - The model gives 37.3 to 48.7 degrees at 0 mA with an 80 uA bleeder, and 11.7 degrees with 20 uA (runs/model/study_bleeder.txt). Pending ``ldo_cascode:spec:phase_margin_noload``.
+     - The model gives 37.3 to 48.3 degrees at 0 mA with an 80 uA bleeder, and 12.9 degrees with 20 uA (runs/model/study_bleeder.txt). Pending ``ldo_cascode:spec:phase_margin_noload``.
    * - 25
      - VDRV left the pull-up 0.22 to 0.28 V at ss_cold with the pass device's body on VSS.
      - high
      - The pass device goes into an isolbox with its body on VOUT.
-     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.14 V (ss_hot_fastrc), in the isolbox it keeps 0.11 to 0.30 V, 0.15 V at ss_cold. Pending ``ldo_cascode:spec:psrr`` and ``ldo_cascode:spec:vout_min``.
+     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.19 V (ss_hot_fastrc), in the isolbox it keeps 0.05 to 0.25 V, 0.10 V at ss_cold. Pending ``ldo_cascode:spec:psrr`` and ``ldo_cascode:spec:vout_min``.
    * - 26
      - A down-kick resting on VDRV couples its ripple onto the pass gate.
      - medium
@@ -292,3 +292,50 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - medium
      - A switch across RF during start-up, the fewest clock periods, each bench timed.
      - Pending ``ankpsr:pump``.
+
+Review of the stage-1 start
+---------------------------
+
+The hand-sized start and the model's note were given, with the locked specification and the plan and nothing else, to one fresh review by reading and hand calculation. Nothing was simulated in that review. Its findings follow, with what was done. The figures in the fix column are from the model after the change (runs/model/ldo_model.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S.1
+     - Two sensors on 5.1 uA into 3 pF cannot give more than about 24 dB of loop gain at 1 MHz, and with the frozen-gate 23.1 dB the PSRR would be near 39 dB, not 51.7 dB.
+     - high
+     - Partly upheld. The frozen-gate least lies at low frequency, where VG follows VIN and the loop gain is large, so it does not add to the loop's share at 1 MHz. The record now prints both at 1 MHz: 33.7 to 44.6 dB frozen and 17.2 to 22.6 dB of loop, within 1.5 to 5.3 dB of the PSRR there. The model stays 10 dB above the probe of a similar core, which is named as an open point in doc/ldo_model.rst.
+     - Pending ``ldo_cascode:spec:psrr``, run first at ss_hot_lowbias and ss_hot_fastrc.
+   * - S.2
+     - short_filter_resistor was listed as a miss before any bench measured it, and its small cost depends on a cancellation by the drive-rail path.
+     - medium
+     - The fault stays pending until the psrr bench gives PSRR with RF intact and shorted. The model's 1.7 dB is recorded in the pending row's reason.
+     - Pending ``ankpsr:fault:short_filter_resistor``.
+   * - S.3
+     - VDRV's load left out the pull-up's diode (23 uA) and the NMOS sensor's mirror, so the pull-up margin fell to 0.02 V at ss_hot_fastrc.
+     - medium
+     - Every branch on VDRV is counted (the pull-up and its diode, three sensor branches, the boost's standing bias), and the VDRV pump is 2 x 24 pF. The pull-up keeps 0.05 to 0.25 V.
+     - The HEADROOM table of the record. Pending ``ldo_cascode:spec:vout_min``.
+   * - S.4
+     - The quiescent total left out the pull-up's diode, the boost's standing bias and the rise of switching current with VIN, and the bleeder overran its budget line.
+     - medium
+     - All three are counted, with half the switching scaled by VIN. The model gives 182 uA at 1.5 V and 165 uA at 3.6 V, 18 uA under the row. The bleeder's 80 uA is kept for phase margin (runs/model/study_bleeder.txt).
+     - Pending ``ldo_cascode:spec:iq``.
+   * - S.5
+     - The phase margin was 1 degree over the row, and the kick capacitors on the gate and Z were missing from the loop.
+     - medium
+     - The loop had one quantum's capacitor on each node, and now has all four. The kick swing was raised to 2.0 V so that the capacitors are smaller, which gives 45.7 degrees (runs/model/study_kick.txt).
+     - Pending ``ldo_cascode:spec:phase_margin`` with the inner-loop injection at ff_cold_highbias.
+   * - S.6
+     - The kick rail had no reservoir, bias or area.
+     - low
+     - A 20 pF reservoir keeps four quanta from the 2.0 V swing within 5 %. It is counted in the area (195 033 um2 in all) and its regulator's bias in the boost's 4 uA of standing current.
+     - The AREA table of the record. Pending ``ldo_cascode:spec:area``.
+
+The review found sound: the VBST pump's 16.7 kOhm and the RF-shorted pole at 125 to 152 kHz, the quadrature arithmetic of the fault, the front-end sum, COUT of 176 pF at its highest corner, the hold times, the kick quantum against the small step's charge, MN_CASC in the substrate, regulation without a clock from about VIN = 3.2 V, and the absence of new stress at high VIN.

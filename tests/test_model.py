@@ -240,10 +240,12 @@ def test_iq_counts_vdrv_twice_below_knee(ctx):
     cand = model.candidate(model.CHOSEN)
     below, above = cand.iq(ctx, 1.5), cand.iq(ctx, 3.6)
     d = ctx.sizing["drive"]
-    drive = ((d["pullup_base"] + 3 * d["sensor_bias"]) * ctx.bias_scale
-             + (d["pullup_adaptive"] + 3 * d["sensor_adaptive"]) * ctx.standing)
+    pullup = d["pullup_base"] * ctx.bias_scale + d["pullup_adaptive"] * ctx.standing
+    sensor = d["sensor_bias"] * ctx.bias_scale + d["sensor_adaptive"] * ctx.standing
+    drive = pullup * (1 + 1 / d["pullup_mirror_ratio"]) + 3 * sensor + ctx.sizing["boost"]["standing"] * ctx.bias_scale
+    # at 3.6 V the pumps idle, and the half of the switching that scales with VIN is 3.6/1.5 times its 1.5 V value
     switching = ctx.sizing["bias"]["switching"]
-    assert below - above == pytest.approx(drive + switching, rel=1e-9)
+    assert below - above == pytest.approx(drive + switching * (1 - 0.5 * 3.6 / 1.5), rel=1e-9)
 
 
 def test_more_pullup_less_undershoot(ctx):
