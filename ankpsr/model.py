@@ -1352,7 +1352,8 @@ def report(ctxs, results, limits, header_lines=()):
         out.append(f"ff_hot (1.3 uA): IQ {max(chosen['ff_hot']['iq'].values()):.0f} uA, "
                    f"at most {limits['iq'][1]} uA")
 
-    items, overlap, total = area(ctxs[0])
+    # drawn areas, so the passive densities are taken at tt when it is run
+    items, overlap, total = area(by_name.get("tt", ctxs[0]))
     out += ["", "AREA (um2)"]
     out += _table(["item", "area"], [[name, f"{value:.0f}"] for name, value in items.items()]
                   + [["CF over devices", f"-{overlap:.0f}"], ["total", f"{total:.0f}"]])
