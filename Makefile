@@ -97,8 +97,12 @@ MODEL_RUNS := runs/model
 ANKPSR = $(PYTHON) -m ankpsr
 
 .PHONY: tables model-runs filter-sweep
+TABLE_CHECK = python -m ankpsr.tables check signoff/ldo_cascode.toml tables tt ss_cold ss_hot_fastrc ff_hot
+
 tables: $(VENV)/ready
+	@mkdir -p $(MODEL_RUNS)
 	$(ANKPSR) model --tables
+	{ echo "# $(TABLE_CHECK)"; $(VENV)/bin/$(TABLE_CHECK); } > $(MODEL_RUNS)/tables_check.txt
 
 # signoff sim prints at most 30 figures a line, so the bench measures one curve and unit per part
 filter-sweep: all

@@ -694,6 +694,12 @@ def check(config_path, tables_dir, names, builds=tuple(CHECK_BUILDS), jobs=4, wo
         return [future.result() for future in futures]
 
 
+def check_passes(results):
+    """True when the build that the tables are made of was checked and agrees at every corner."""
+    judged = [result for result in results if result["build"] == JUDGED_BUILD]
+    return bool(judged) and all(result["ok"] for result in judged)
+
+
 def check_text(results):
     low, high = (current * 1e3 for current in CHECK_CURRENTS_A)
     lines = [
@@ -752,9 +758,8 @@ def check_text(results):
         lines.append(f"{build}: worst VGS error {worst_vgs * 1e3:.2f} mV, worst step error {worst_step * 1e3:.2f} mV, "
                      f"worst gate-charge error {worst_charge * 100:.2f} %, "
                      f"{sum(not result['ok'] for result in chosen)} of {len(chosen)} corners outside a limit.")
-    judged = [result for result in results if result["build"] == JUDGED_BUILD]
     lines.append(f"Judged: the {JUDGED_BUILD} build. The single fingers are printed, not judged.")
-    lines.append("CHECK PASS" if judged and all(result["ok"] for result in judged) else "CHECK FAIL")
+    lines.append("CHECK PASS" if check_passes(results) else "CHECK FAIL")
     return "\n".join(lines) + "\n"
 
 
@@ -782,7 +787,7 @@ def main(argv=None):
             return 0
         results = check(args.config, args.tables_dir, args.corners, jobs=args.jobs)
         print(check_text(results), end="")
-        return 0 if all(result["ok"] for result in results) else 1
+        return 0 if check_passes(results) else 1
     except (corner_config.CornerError, TableError, MeasureError) as error:
         print(f"ankpsr: {error}", file=sys.stderr)
         return 2

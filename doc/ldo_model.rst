@@ -19,7 +19,7 @@ The stage-1 model predicts the binding rows of ``ldo_cascode`` from device data,
    * - runs/model/study_*.txt
      - ``ankpsr model --vary SECTION.KEY=V1,V2`` (``make model-study``), one record a study
    * - runs/model/tables_check.txt
-     - ``python -m ankpsr.tables check signoff/ldo_cascode.toml tables tt ss_cold ss_hot_fastrc ff_hot``
+     - ``python -m ankpsr.tables check signoff/ldo_cascode.toml tables tt ss_cold ss_hot_fastrc ff_hot`` (``make tables``)
    * - tables/*.csv
      - ``ankpsr model --tables`` (``make tables``)
 
@@ -163,6 +163,8 @@ The model confirms the lead. On paper only the NMOS follower with the buffered c
 
 PSRR of the chosen core
 -----------------------
+
+The article places the RF CF pole at the loop bandwidth (section "Improving PSRR with only on-chip capacitors"). Its 700 kOhm and 70 pF give 3.25 kHz. Our cell's corner with the gate load, 5.7 to 16.4 kHz, lies 1.1 to 2.8 times above the class-AB core's BW_A of 3.5 to 8.3 kHz, because the corner spreads with rhigh and cap_cmim while BW_A follows the outer amplifier (review of changes, C.8). The least PSRR lies at 316 kHz to 1 MHz, far above both, so the gap does not set it (doc/ldo_model_psrr.png).
 
 The least PSRR is 51.8 dB at ss_hot_lowbias, at 316 kHz. At 1 MHz the record prints the frozen-gate rejection and the loop's |1 + T| side by side: 33.7 to 44.6 dB and 17.2 to 22.6 dB, which add to within 1.5 to 5.3 dB of the network's 55.9 to 68.1 dB there. The frozen-gate least of 23.1 dB lies at low frequency, where VG still follows VIN through the filter and the loop gain is large, so it does not add to the loop's share at 1 MHz.
 

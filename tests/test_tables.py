@@ -309,3 +309,12 @@ def test_direct_gate_charge_50_fingers_at_tt(direct_tt):
 def test_direct_gate_charge_single_fingers_at_tt(direct_tt):
     table, direct = direct_tt["single fingers"]["charge"]
     assert abs(table / direct - 1) <= tables.CHECK_CHARGE_LIMIT
+
+
+def test_check_judges_the_table_build_alone():
+    judged, single = tables.JUDGED_BUILD, "single fingers"
+    assert tables.check_passes([{"build": judged, "ok": True}, {"build": single, "ok": False}])
+    assert tables.check_passes([{"build": single, "ok": False}, {"build": judged, "ok": True}])
+    assert not tables.check_passes([{"build": judged, "ok": False}, {"build": single, "ok": True}])
+    assert not tables.check_passes([{"build": single, "ok": True}])
+    assert not tables.check_passes([])
