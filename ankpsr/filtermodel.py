@@ -75,17 +75,12 @@ def cell_inputs(tables, sizing, vin=VIN_V, vds=VDS_V, id_a=ID_A):
     point = curve.at_current(id_a * 1e6 / width)
     inputs = {key: point[key] * width for key in ("gm", "gmb", "gds", "cgs", "cgd", "cgb")}
 
-    # The end figure is measured at one width and scales as 1/w, like any contact resistance
-    rf = sizing.rf
-    sheet = tables.passive(f"{rf.model}_sheet_ohm")
-    end = tables.passive(f"{rf.model}_end_ohm") * device_tables.RESISTOR_W_UM / rf.w
-    body_width = device_tables.effective_width_um(rf.model, rf.w)
-    if body_width <= 0:
-        raise ModelError(f"{rf.model} of w = {rf.w} um has no body")
-    inputs["rf_ohm"] = sheet * rf.l / body_width + end
-
-    cf = sizing.cf
-    inputs["cf_farad"] = tables.passive("cmim_f_um2") * cf.w * cf.l * cf.units
+    rf, cf = sizing.rf, sizing.cf
+    try:
+        inputs["rf_ohm"] = device_tables.resistor_ohm(tables, rf.model, rf.w, rf.l)
+    except device_tables.TableError as error:
+        raise ModelError(str(error)) from None
+    inputs["cf_farad"] = device_tables.cmim_farad(tables, cf.w, cf.l, cf.units)
     inputs.update(vgs_v=point["vgs_v"], vth_v=point["vth_v"], vdsat_v=point["vdsat_v"])
     return inputs
 

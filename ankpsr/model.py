@@ -156,14 +156,7 @@ def cascoded_conductance(lower, upper):
 
 # PASSIVES
 def rhigh_ohm(tables, w_um, l_um):
-    """Body on the effective width, and the ends measured at w = 0.5 um scaled to this width."""
-    return (tables.passive("rhigh_sheet_ohm") * l_um / table_source.effective_width_um("rhigh", w_um)
-            + tables.passive("rhigh_end_ohm") * table_source.RESISTOR_W_UM / w_um)
-
-
-def rppd_ohm(tables, w_um, l_um):
-    return (tables.passive("rppd_sheet_ohm") * l_um / table_source.effective_width_um("rppd", w_um)
-            + tables.passive("rppd_end_ohm") * table_source.RESISTOR_W_UM / w_um)
+    return table_source.resistor_ohm(tables, "rhigh", w_um, l_um)
 
 
 def pump_ohm(fclk, cfly):
@@ -250,8 +243,7 @@ class Context:
     # cascode_filter
     @property
     def casc_w(self):
-        mn = self.filter_sizing.mn_casc
-        return mn.finger_w * mn.fingers * mn.rows
+        return self.filter_sizing.mn_casc.w_total
 
     @property
     def rf(self):
@@ -260,7 +252,7 @@ class Context:
     @property
     def cf(self):
         cf = self.filter_sizing.cf
-        return self.tables.passive("cmim_f_um2") * cf.w * cf.l * cf.units
+        return table_source.cmim_farad(self.tables, cf.w, cf.l, cf.units)
 
     def casc_op(self, current):
         vds = self.sizing["cascode_filter"]["vds_v"]

@@ -62,6 +62,20 @@ def effective_width_um(resistor, w_um):
     return w_um - NARROWING_UM[resistor]
 
 
+def resistor_ohm(corner_tables, resistor, w_um, l_um):
+    """rhigh or rppd from a corner's passive table: the body on its effective width, and the ends,
+    measured at one width, scaled as 1/w like any contact resistance."""
+    body_width = effective_width_um(resistor, w_um)
+    if body_width <= 0 or l_um <= 0:
+        raise TableError(f"{resistor} of w = {w_um} um, l = {l_um} um has no body")
+    return (corner_tables.passive(f"{resistor}_sheet_ohm") * l_um / body_width
+            + corner_tables.passive(f"{resistor}_end_ohm") * RESISTOR_W_UM / w_um)
+
+
+def cmim_farad(corner_tables, w_um, l_um, units=1):
+    return corner_tables.passive("cmim_f_um2") * w_um * l_um * units
+
+
 # READER
 _MATCH = 1e-9
 # Conductances follow a power of the current, so they are interpolated on log scales. Between two

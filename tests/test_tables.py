@@ -318,3 +318,21 @@ def test_check_judges_the_table_build_alone():
     assert not tables.check_passes([{"build": judged, "ok": False}, {"build": single, "ok": True}])
     assert not tables.check_passes([{"build": single, "ok": True}])
     assert not tables.check_passes([])
+
+
+class _Passives:
+    def passive(self, name):
+        return {"rhigh_sheet_ohm": 1360.0, "rhigh_end_ohm": 320.0, "cmim_f_um2": 1.5e-15}[name]
+
+
+def test_resistor_against_hand():
+    # 1360 Ohm/sq over 70 um on 0.42 um, and 320 Ohm of ends at 0.5 um, which is 160 Ohm at 1 um
+    assert tables.resistor_ohm(_Passives(), "rhigh", 0.5, 70.0) == pytest.approx(1360 * 70 / 0.42 + 320)
+    assert tables.resistor_ohm(_Passives(), "rhigh", 1.0, 70.0) == pytest.approx(1360 * 70 / 0.92 + 160)
+    assert tables.cmim_farad(_Passives(), 68.0, 68.0, 10) == pytest.approx(69.36e-12)
+
+
+@pytest.mark.parametrize("w,l", [(0.08, 10.0), (0.5, 0.0)])
+def test_resistor_without_body(w, l):
+    with pytest.raises(tables.TableError):
+        tables.resistor_ohm(_Passives(), "rhigh", w, l)
