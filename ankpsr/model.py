@@ -51,15 +51,19 @@ _REQUIRED = {
 _TEXT_KEYS = {"sizing", "body", "model"}
 
 
-def load_sizing(path):
+def _read_toml(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"{path}: cannot read: {error.strerror}") from None
     try:
-        sizing = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ModelError(f"{path}: {error}") from None
+
+
+def load_sizing(path):
+    sizing = _read_toml(path)
     for section, keys in _REQUIRED.items():
         table = sizing.get(section)
         if not isinstance(table, dict):
@@ -82,12 +86,7 @@ def load_sizing(path):
 
 def load_limits(path):
     """Rows of the locked specification by name: (min, max, unit)."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: {error}") from None
+    data = _read_toml(path)
     rows = {}
     for spec in data.get("spec", []):
         if not isinstance(spec, dict) or "name" not in spec:

@@ -394,3 +394,12 @@ def test_study_rows(ctx):
     lines = text.splitlines()
     assert lines[0].split()[:3] == ["bleeder.current", "psrr", "min"]
     assert len(lines) == 4 and lines[2].split()[0] == "2e-05" and lines[3].split()[0] == "8e-05"
+
+
+def test_limits_missing_or_garbled(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.load_limits(tmp_path / "none.toml")
+    path = tmp_path / "bad.toml"
+    path.write_text("[[spec]\nname = 1\n")
+    with pytest.raises(model.ModelError):
+        model.load_limits(path)
