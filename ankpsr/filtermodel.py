@@ -1,4 +1,3 @@
-import cmath
 import math
 import re
 from dataclasses import dataclass, field
@@ -6,6 +5,8 @@ from pathlib import Path
 
 from . import corners as corner_config
 from . import handcalc
+from .network import db, wrap_degrees
+from .network import phase_deg as degrees
 from . import tables as device_tables
 from .sizing import load_cascode_filter
 
@@ -47,22 +48,6 @@ def cell_response(freq_hz, gm, gmb, gds, cgs, cgd, cgb, rf_ohm, cf_farad, csb=0.
     # VBST drive: only VG is fed
     vg_vbst = g * a22 / det
     return vint_vin, vg_vbst
-
-
-def db(value):
-    magnitude = abs(value)
-    if magnitude == 0:
-        raise ModelError("a response of zero has no level in dB")
-    return 20 * math.log10(magnitude)
-
-
-def degrees(value):
-    return math.degrees(cmath.phase(value))
-
-
-def wrap_degrees(angle):
-    """Angle folded into -180 to 180 degrees."""
-    return (angle + 180.0) % 360.0 - 180.0
 
 
 # INPUTS FROM THE DEVICE TABLES

@@ -733,7 +733,7 @@ def crossover(rows):
             x = math.log(abs(t0)) / (math.log(abs(t0)) - math.log(abs(t1)))
             f = f0 * (f1 / f0) ** x
             phase = phases[k - 1] + x * (phases[k] - phases[k - 1])
-            found = (f, (180 + phase + 180) % 360 - 180)
+            found = (f, network.wrap_degrees(180 + phase))
     if found is None:
         raise ModelError("loop gain does not fall through 1 in the frequency range")
     return found

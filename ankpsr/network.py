@@ -125,3 +125,8 @@ def db(value):
 
 def phase_deg(value):
     return math.degrees(cmath.phase(value))
+
+
+def wrap_degrees(angle):
+    """Angle folded into -180 to 180 degrees."""
+    return (angle + 180.0) % 360.0 - 180.0

@@ -73,9 +73,10 @@ def test_no_filter():
 
 
 def test_wrap_degrees():
-    assert m.wrap_degrees(-190.0) == pytest.approx(170.0)
-    assert m.wrap_degrees(190.0) == pytest.approx(-170.0)
-    assert m.wrap_degrees(-45.0) == pytest.approx(-45.0)
+    from ankpsr.network import wrap_degrees
+    assert wrap_degrees(-190.0) == pytest.approx(170.0)
+    assert wrap_degrees(190.0) == pytest.approx(-170.0)
+    assert wrap_degrees(-45.0) == pytest.approx(-45.0)
 
 
 # INPUTS FROM THE TABLES
