@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 
-CELLS := cascode_filter
+CELLS := cascode_filter iso_nmos
 SIZING := layout/cascode_filter.toml
 
 .PHONY: all gds netlist views drc test signoff venv clean distclean
@@ -36,8 +36,14 @@ build/gds/cascode_filter.gds: ankpsr/layout/cascode_filter.py ankpsr/layout/geom
 	@mkdir -p $(@D)
 	klayout -zz -r ankpsr/layout/cascode_filter.py -rd sizing=$(SIZING) -rd out=$@
 
+build/gds/iso_nmos.gds: ankpsr/layout/iso_nmos.py ankpsr/layout/geometry.py
+	@mkdir -p $(@D)
+	klayout -zz -r ankpsr/layout/iso_nmos.py -rd w=10 -rd l=0.45 -rd fingers=2 -rd out=$@
+
 # SCHEMATIC AND NETLIST
-netlist: build/netlist/cascode_filter.spice
+LDO_SIZING := layout/ldo_cascode.toml
+
+netlist: build/netlist/cascode_filter.spice build/netlist/ldo_cascode.spice
 
 build/netlist/cascode_filter.spice: $(SIZING) templates/cascode_filter.sch.j2 xschem/cascode_filter.sym ankpsr/schematic.py ankpsr/sizing.py | $(VENV)/ready
 	@mkdir -p build/xschem
@@ -45,10 +51,19 @@ build/netlist/cascode_filter.spice: $(SIZING) templates/cascode_filter.sch.j2 xs
 	$(PYTHON) -m ankpsr.schematic render $(SIZING) build/xschem/cascode_filter.sch
 	$(PYTHON) -m ankpsr.schematic netlist build/xschem/cascode_filter.sch $@ --as xschem/cascode_filter.sch
 
+# X1 needs cascode_filter's symbol and schematic in build/xschem, which its own rule puts there.
+build/netlist/ldo_cascode.spice: $(LDO_SIZING) templates/ldo_cascode.sch.j2 xschem/ldo_cascode.sym build/netlist/cascode_filter.spice ankpsr/schematic.py | $(VENV)/ready
+	@mkdir -p build/xschem
+	cp xschem/ldo_cascode.sym build/xschem/ldo_cascode.sym
+	$(PYTHON) -m ankpsr.schematic render --cell ldo_cascode $(LDO_SIZING) build/xschem/ldo_cascode.sch
+	$(PYTHON) -m ankpsr.schematic netlist build/xschem/ldo_cascode.sch $@ --as xschem/ldo_cascode.sch
+
 # Committed views; signoff's rebuilt check compares them with the build.
 views: netlist
 	cp build/xschem/cascode_filter.sch xschem/cascode_filter.sch
 	cp build/netlist/cascode_filter.spice netlist/cascode_filter.spice
+	cp build/xschem/ldo_cascode.sch xschem/ldo_cascode.sch
+	cp build/netlist/ldo_cascode.spice netlist/ldo_cascode.spice
 
 # KIT DRC WHILE DRAWING
 # signoff runs the kit's KLayout deck and judges its report, so drawing uses the same check.
@@ -133,3 +148,21 @@ model-study: $(STUDIES:%=$(MODEL_RUNS)/study_%.txt)
 $(MODEL_RUNS)/study_%.txt: layout/ldo_cascode.toml ankpsr/model.py | $(VENV)/ready
 	@mkdir -p $(@D)
 	{ echo "# ankpsr model $(STUDY_$*)"; $(ANKPSR) model $(STUDY_$*); } > $@
+
+# LDO CORE RUN RECORDS
+# Each record starts with the command that wrote it; doc/ldo_core.rst cites them.
+CORE_RUNS := runs/ldo_core
+CORE_CORNERS := tt ss_cold ss_hot_fastrc ff_hot ff_cold_slowrc ss_hot_lowbias ff_hot_lowbias ss_cold_highbias ff_cold_highbias
+JOBS ?= 4
+
+.PHONY: core-runs
+core-runs: netlist
+	@mkdir -p $(CORE_RUNS)
+	for bench in dc psrr; do \
+	  { echo "# $(SIM) $$bench --schematic -j $(JOBS)"; $(SIM) $$bench --schematic -j $(JOBS); } > $(CORE_RUNS)/$${bench}_schematic.txt; \
+	  tail -n 1 $(CORE_RUNS)/$${bench}_schematic.txt | grep -q '^Not a sign-off' || exit 1; \
+	done
+	{ echo "# $(SIM) loop --schematic --at vdd=1.5,3.6 -j $(JOBS)"; $(SIM) loop --schematic --at vdd=1.5,3.6 -j $(JOBS); } \
+	  > $(CORE_RUNS)/loop_schematic.txt; tail -n 1 $(CORE_RUNS)/loop_schematic.txt | grep -q '^Not a sign-off'
+	printf '%s\n' $(CORE_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+	  '{ echo "# python3 benches/ldo_psrr_split.py {}"; python3 benches/ldo_psrr_split.py {}; } > $(CORE_RUNS)/psrr_split_{}.txt'

@@ -1,9 +1,11 @@
 import argparse
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from decimal import Decimal
 from pathlib import Path
 
@@ -13,7 +15,6 @@ from ankpsr.sizing import SizingError, load_cascode_filter
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "templates"
-TEMPLATE = "cascode_filter.sch.j2"
 PDK = "ihp-sg13g2"
 
 PIN_SYMBOLS = {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym"}
@@ -38,24 +39,134 @@ def _shown(path):
         return path.as_posix()
 
 
+# DEVICES OF LDO_CASCODE
+# The template fixes each device's kind, so a sizing entry may only pick among the kind's models.
+LDO_DEVICES = {
+    "nmos": "MP NB0 NB1 NB2 NB2b NB3 N1 N2 RP RS NSD NSP DN DNC SN SNC MND MN1 CM CD",
+    "pmos": "PTD PT P1 P2 FO FB PD PU1 BUF PS PSN PSP DP SP MZD MZ1",
+    "resistor": "RFB RPF RSF R1 R2 RB",
+    "mim": "CA CPT CFB CVO CPF CSF CZ CFF CMM CDM",
+}
+
+_KINDS = {
+    "nmos": ({"sg13_hv_nmos"}, {"w": "size", "l": "size", "ng": "count", "m": "count"}),
+    "pmos": ({"sg13_hv_pmos"}, {"w": "size", "l": "size", "ng": "count", "m": "count"}),
+    "resistor": ({"rhigh", "rppd"}, {"w": "size", "l": "size", "b": "bends"}),
+    "mim": ({"cap_cmim"}, {"w": "size", "l": "size", "m": "count"}),
+}
+
+
+def _value(where, limit, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where}: expected a number, got {value!r}")
+    if limit == "size":
+        if not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{where}: must be positive, got {value!r}")
+        return _decimal(value)
+    if not isinstance(value, int):
+        raise SizingError(f"{where}: expected a whole number, got {value!r}")
+    least = 0 if limit == "bends" else 1
+    if value < least:
+        raise SizingError(f"{where}: must be at least {least}, got {value!r}")
+    return value
+
+
+def _device(source, name, kind, entry):
+    where = f"{source}: [schematic.{name}]"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: expected a table of model and sizes, got {entry!r}")
+    models, limits = _KINDS[kind]
+    unknown = sorted(set(entry) - set(limits) - {"model"})
+    if unknown:
+        raise SizingError(f"{where}: unknown keys {unknown}")
+    missing = [key for key in ("model", *limits) if key not in entry]
+    if missing:
+        raise SizingError(f"{where}: lacks {missing}")
+    if entry["model"] not in models:
+        raise SizingError(f"{where}: model {entry['model']!r} is not one of {sorted(models)}")
+    device = {key: _value(f"{where} {key}", limit, entry[key]) for key, limit in limits.items()}
+    return dict(device, model=entry["model"], kind=kind)
+
+
+def load_ldo_cascode(sizing_path):
+    """Devices of the [schematic] section by instance name, each with its model and sizes as text."""
+    source = Path(sizing_path)
+    data = _read_sizing(source)
+    section = data.get("schematic")
+    if not isinstance(section, dict):
+        raise SizingError(f"{source}: section [schematic] is missing")
+
+    kinds = {name: kind for kind, names in LDO_DEVICES.items() for name in names.split()}
+    unknown = sorted(set(section) - set(kinds))
+    if unknown:
+        raise SizingError(f"{source}: [schematic] has entries for no device of ldo_cascode: {unknown}")
+
+    # Each entry given is checked before the list is checked for gaps, so a
+    # bad value is reported by its key even in a file of one entry.
+    devices = {name: _device(source, name, kinds[name], entry) for name, entry in section.items()}
+    missing = [name for name in kinds if name not in devices]
+    if missing:
+        raise SizingError(f"{source}: [schematic] lacks entries for {missing}")
+    return devices
+
+
+def _read_sizing(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read: {error.strerror}") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML: {error}") from None
+
+
 # SCHEMATIC FROM SIZING
-def render(sizing_path, out_path):
+def _cascode_filter(sizing_path):
     sizing = load_cascode_filter(sizing_path)
     mos, res, cap = sizing.mn_casc, sizing.rf, sizing.cf
+    return {
+        "mos": {"model": mos.model, "w": _decimal(mos.w_row), "l": _decimal(mos.l), "ng": mos.fingers, "m": mos.rows},
+        "res": {"model": res.model, "w": _decimal(res.w), "l": _decimal(res.l)},
+        "cap": {"model": cap.model, "w": _decimal(cap.w), "l": _decimal(cap.l), "m": cap.units},
+    }
 
+
+def _ldo_cascode(sizing_path):
+    return {"devices": load_ldo_cascode(sizing_path)}
+
+
+_CONTEXT = {"cascode_filter": _cascode_filter, "ldo_cascode": _ldo_cascode}
+CELLS = tuple(_CONTEXT)
+
+
+def cell_of(sizing_path):
+    """The cell a sizing file sizes, told by its sections."""
+    data = _read_sizing(sizing_path)
+    if "schematic" in data:
+        return "ldo_cascode"
+    if "mn_casc" in data:
+        return "cascode_filter"
+    raise SizingError(f"{sizing_path}: neither [schematic] nor [mn_casc], so it sizes no cell with a schematic")
+
+
+def render(sizing_path, out_path, cell=None):
+    cell = cell or cell_of(sizing_path)
+    if cell not in _CONTEXT:
+        raise SizingError(f"no schematic template for cell {cell!r}, only for {list(CELLS)}")
+    context = _CONTEXT[cell](sizing_path)
+
+    template = f"{cell}.sch.j2"
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
         autoescape=False,
     )
-    text = environment.get_template(TEMPLATE).render(
-        sizing=_shown(sizing_path),
-        template=_shown(TEMPLATES / TEMPLATE),
-        mos={"model": mos.model, "w": _decimal(mos.w_row), "l": _decimal(mos.l), "ng": mos.fingers, "m": mos.rows},
-        res={"model": res.model, "w": _decimal(res.w), "l": _decimal(res.l)},
-        cap={"model": cap.model, "w": _decimal(cap.w), "l": _decimal(cap.l), "m": cap.units},
-    )
+    text = environment.get_template(template).render(
+        sizing=_shown(sizing_path), template=_shown(TEMPLATES / template), **context)
 
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -120,17 +231,23 @@ def netlist(sch_path, out_path, source=None):
     # Run in a HOME of our own below the build folder, so a personal
     # ~/.xschem/xschemrc cannot change the netlist. Its .xschem folder is made
     # first because without one some runs exit 1 and write no netlist.
-    scratch = (out_path.parent / "xschem").resolve()
+    scratch = (out_path.parent / "xschem" / out_path.stem).resolve()
     (scratch / "home" / ".xschem").mkdir(parents=True, exist_ok=True)
     raw_path = scratch / out_path.name
     raw_path.unlink(missing_ok=True)
 
-    environment = dict(os.environ, HOME=str(scratch / "home"), PWD=str(scratch), PDK_ROOT=str(pdk_root), PDK=PDK)
-    environment.pop("XSCHEM_USER_LIBRARY_PATH", None)
+    # Symbols of our own cells (cascode_filter in ldo_cascode) are found
+    # beside the schematic, because the kit's xschemrc appends this folder.
+    environment = dict(os.environ, HOME=str(scratch / "home"), PWD=str(scratch), PDK_ROOT=str(pdk_root), PDK=PDK,
+                       XSCHEM_USER_LIBRARY_PATH=str(sch_path.parent.resolve()))
+
+    # split_files writes each subcircuit below the top into a file of its own
+    # beside the raw netlist. Only the top is kept, since every cell has its
+    # own committed netlist.
     command = [
         xschem, "-n", "-s", "-q", "-x",
         "--rcfile", str(rcfile),
-        "--tcl", "set undo_type memory; set top_is_subckt 1; set lvs_netlist 0",
+        "--tcl", "set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set split_files 1",
         "-o", str(scratch), "-N", raw_path.name,
         str(sch_path.resolve()),
     ]
@@ -151,6 +268,7 @@ def main(argv=None):
     step = steps.add_parser("render", help="write the xschem schematic from the sizing file")
     step.add_argument("sizing")
     step.add_argument("sch")
+    step.add_argument("--cell", choices=CELLS, help="cell to draw; by default told by the sizing file's sections")
     step = steps.add_parser("netlist", help="netlist the schematic with xschem in batch")
     step.add_argument("sch")
     step.add_argument("spice")
@@ -159,7 +277,7 @@ def main(argv=None):
 
     try:
         if arguments.step == "render":
-            render(arguments.sizing, arguments.sch)
+            render(arguments.sizing, arguments.sch, arguments.cell)
         else:
             netlist(arguments.sch, arguments.spice, arguments.source)
     except (SizingError, NetlistError, jinja2.TemplateError) as error:

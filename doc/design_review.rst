@@ -64,7 +64,7 @@ First review
      - An inner loop cannot be probed in the flat extracted netlist, and COUT reads negative with the loop closed.
      - medium
      - A command bench that splits the inner net, and a cap bench with IBIAS at 0 and VOUT held through an inductor.
-     - Pending ``ldo_cascode:spec:phase_margin`` and ``ldo_cascode:spec:cout``.
+     - The loop bench (``benches/ldo_bench.py loop``) breaks the inner loop by moving the class-AB sensors' sources and p-wells to a net of their own in the netlist that signoff hands it, and takes the lower of the inner and outer margins (runs/ldo_core/loop_schematic.txt). It finds the sensors by name, so it runs on the schematic only. Pending ``ldo_cascode:spec:phase_margin`` (no layout) and ``ldo_cascode:spec:cout``.
    * - 11
      - Real-pump transients in every candidate made a study cost 35 to 70 CPU-hours.
      - medium
@@ -211,7 +211,7 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - With VBST held at ac ground, shorting RF raised the PSRR, so short_filter_resistor could never fail spec:psrr. With VBST following VIN the short took it to 22.2 dB.
      - high
      - Every supply-rejection bench of the LDO drives VBST from the averaged pump. The filter benches keep VBST held and say so.
-     - The model drives VBST from the averaged pump and prints PSRR with VBST held and following, RF intact and shorted, at every corner. With the chosen 2 x 3 pF pump holding VBST changes the prediction by at most 0.4 dB, and the short costs 1.7 dB at the worst corner. Pending ``ankpsr:fault:short_filter_resistor`` and ``ldo_cascode:spec:psrr``.
+     - The psrr bench drives VBST from the averaged pump at every corner. The fault short_filter_resistor is planted (tests/faults/short_filter_resistor.patch), and the PSRR split records RF shorted beside the intact core at every corner (runs/ldo_core/psrr_split_*.txt): it moves PSRR by 0.2 to 0.6 dB. The fault is a listed miss, ``ldo_cascode:faults:short_filter_resistor``, because spec:psrr misses without it.
    * - 14
      - At 0.1 mA the pass device is in weak inversion, so no linear loop inside the current budget follows the ramp; the core undershot by 164 mV.
      - high
@@ -221,7 +221,7 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - The drive's 89 uA on VBST through 2.5 kOhm took 0.22 V off VG, and VOUT fell to 1.141 to 1.149 V.
      - high
      - VBST feeds the filter only; the drive and the boost run from VDRV.
-     - The model repeats the case at every corner with the start's whole drive current (134 to 144 uA): 0.33 to 0.36 V off VG with a 2 x 20 pF pump and VOUT at 0.87 to 0.95 V by its cruder estimate, while the drive on VDRV leaves the pull-up 0.05 to 0.25 V of margin. spec:vout_min at ss_cold_highbias is pending.
+     - The model repeats the case at every corner with the start's whole drive current (134 to 144 uA): 0.33 to 0.36 V off VG with a 2 x 20 pF pump and VOUT at 0.87 to 0.95 V by its cruder estimate, while the drive on VDRV leaves the pull-up 0.05 to 0.25 V of margin. On the schematic the drive runs from VDRV and VBST carries only leakage: VG equals VBST at every point of the dc bench (row ``core_state``), and VOUT is 1.207 to 1.210 V at ss_cold_highbias (runs/ldo_core/dc_schematic.txt). ``ldo_cascode:spec:vout_min`` is pending until the block has a layout.
    * - 16
      - The boost's 2.4 pC had no reservoir behind it.
      - high
@@ -251,12 +251,12 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - Without the class-AB sensors and the adaptive pull-up the PSRR fell to 24.4 to 30.1 dB.
      - high
      - The full class-AB drive stays.
-     - The model's class-AB core keeps both and gives 51.8 dB. Pending ``ldo_cascode:spec:psrr``.
+     - The core keeps both sensors and the load-adaptive pull-up, and the psrr bench gives 38.8 to 42.3 dB at the nine corners (runs/ldo_core/psrr_schematic.txt). Pending ``ldo_cascode:spec:psrr/schematic``.
    * - 22
      - A plain doubler put twice VIN's ripple on the drive rail.
      - high
      - VDRV = VIN + VSWD with a regulated swing and a cascoded pull-up.
-     - The model's VDRV carries VIN's ripple plus 30 % on VSWD, and its path reaches -52.5 dB at VOUT at 1 MHz, as large as the drain path at the hot corners. The VSWD study gives 54.0 to 48.1 dB of PSRR for none to all of VIN's ripple on VSWD (runs/model/study_vswd_ripple.txt). Pending ``ldo_cascode:spec:psrr``.
+     - The model's VDRV carries VIN's ripple plus 30 % on VSWD, and its path reaches -52.5 dB at VOUT at 1 MHz, as large as the drain path at the hot corners. The VSWD study gives 54.0 to 48.1 dB of PSRR for none to all of VIN's ripple on VSWD (runs/model/study_vswd_ripple.txt). The psrr bench models VDRV the same way, and at 1 MHz VDRV's ripple is the limit of the schematic's PSRR (doc/ldo_core.rst). The pull-up has no cascode on the schematic, because the cascode left no operating point at ss_cold (review of the core, below). Pending ``ldo_cascode:spec:psrr/schematic``.
    * - 23
      - A charge kick met the step at five of six corners; its threshold fired at rest at ff_cold_slowrc.
      - high
@@ -271,7 +271,7 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - VDRV left the pull-up 0.22 to 0.28 V at ss_cold with the pass device's body on VSS.
      - high
      - The pass device goes into an isolbox with its body on VOUT.
-     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.19 V (ss_hot_fastrc), in the isolbox it keeps 0.05 to 0.25 V, 0.10 V at ss_cold. Pending ``ldo_cascode:spec:psrr`` and ``ldo_cascode:spec:vout_min``.
+     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.19 V (ss_hot_fastrc), in the isolbox it keeps 0.05 to 0.25 V, 0.10 V at ss_cold. On the schematic the pass device's body is on VOUT and VDRV - VPG is 0.51 V or more at 10 mA (runs/ldo_core/psrr_schematic.txt). One small isolated NMOS passes signoff's drc, lvs and pex (doc/iso_nmos.rst), with its isolbox read as wells. Pending ``ldo_cascode:spec:psrr/schematic`` and ``ankpsr:tool:isolbox_junction``.
    * - 26
      - A down-kick resting on VDRV couples its ripple onto the pass gate.
      - medium
@@ -316,7 +316,7 @@ The hand-sized start and the model's note were given, with the locked specificat
      - short_filter_resistor was listed as a miss before any bench measured it, and its small cost depends on a cancellation by the drive-rail path.
      - medium
      - The fault stays pending until the psrr bench gives PSRR with RF intact and shorted. The model's 1.7 dB is recorded in the pending row's reason.
-     - Pending ``ankpsr:fault:short_filter_resistor``.
+     - The psrr split records RF intact and shorted at every corner (runs/ldo_core/psrr_split_*.txt). A listed miss, ``ldo_cascode:faults:short_filter_resistor``.
    * - S.3
      - VDRV's load left out the pull-up's diode (23 uA) and the NMOS sensor's mirror, so the pull-up margin fell to 0.02 V at ss_hot_fastrc.
      - medium
@@ -339,3 +339,76 @@ The hand-sized start and the model's note were given, with the locked specificat
      - The AREA table of the record. Pending ``ldo_cascode:spec:area``.
 
 The review found sound: the VBST pump's 16.7 kOhm and the RF-shorted pole at 125 to 152 kHz, the quadrature arithmetic of the fault, the front-end sum, COUT of 176 pF at its highest corner, the hold times, the kick quantum against the small step's charge, MN_CASC in the substrate, regulation without a clock from about VIN = 3.2 V, and the absence of new stress at high VIN.
+
+Review of the LDO core
+----------------------
+
+The core as built on the schematic differs from the plan in six points: the pull-up has no cascode, its load-adaptive share is 0.4 %, the NMOS sensor is self-cascoded in an isolbox, VO is a PMOS follower with 19 pF and a faster outer loop, the bias mirrors are plain long devices, and the benches walk to each corner by dc sweeps (doc/ldo_core.rst). The change was given with the locked specification and the plan and nothing else to one fresh review. It worked by reading and hand calculation, and ran a few single-device ngspice runs. Its findings follow, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K.1
+     - PSRR is 38.8 dB at ss_hot_fastrc, a locked corner, and misses at two more. The least lies at 0.5 to 0.9 MHz, just above the outer loop's crossing.
+     - high
+     - Not fixed here. The reviewer proposes to remove the ripple on VO at its source and return the outer loop to a slow crossing. On the schematic a slower outer loop lost 3 to 5 dB near 100 kHz while the core was sized (doc/ldo_core.rst).
+     - ``ldo_cascode:spec:psrr/schematic`` with its best figure.
+   * - K.2
+     - The isolboxes' n-rings are not named. The bias diode's p-well sits on VO, and with its ring on VDRV about 0.3 pF against 19 pF would put -36 dB of VDRV on VO.
+     - high
+     - The rings belong on their own p-wells' nets or a quiet net, and never on VDRV. The schematic has no isolbox device (``ankpsr:tool:isolbox_junction``), so this is a rule for the layout. The VO follower's well is on VO, as the review asks.
+     - ``ankpsr:layout:ldo_cascode``.
+   * - K.3
+     - The inner loop does not pass VSENSE, and the change did not say which probe gave 47.6 degrees.
+     - high
+     - The loop bench measures both probes at every load from 0 to 10 mA and at VIN 1.5 and 3.6 V, and pm_min_deg and pm_noload_deg are the lower of the two (doc/ldo_core.rst).
+     - runs/ldo_core/loop_schematic.txt. Pending ``ldo_cascode:spec:phase_margin`` until the block has a layout.
+   * - K.4
+     - The replica's positive loop through VPG may still have a gain of 0.83 to 0.94 at low IBIAS by hand, and mismatch or triode could push it past one and latch VPG at VDRV. The adaptive current has no limit at start-up.
+     - high
+     - Not measured yet. Every point of the dc bench and the 30 mismatch samples at tt are valid states (row core_state, runs/ldo_core/dc_schematic.txt), which shows no latch at those points, but not the loop's margin.
+     - ``ankpsr:review:replica_loop``.
+   * - K.5
+     - A dc temperature sweep followed by op in one ngspice run ran the op at 27 C, so the walk might not land on the corner.
+     - medium
+     - Every analysis after the walk is a new ngspice run whose header holds the corner's temperature, and each bench prints ``temp_c``, the temperature of its last analysis, read from the log.
+     - The temp_c figure in runs/ldo_core/*_schematic.txt.
+   * - K.6
+     - VSW comes from a replica in the bench, not from the block's own regulator.
+     - medium
+     - Kept, because the LDO-core work asks for a bench source set from the replica calculation and never a servo on VINT. The regulator replaces it with the pumps.
+     - ``ankpsr:pump``.
+   * - K.7
+     - IBIAS entered its diode through 300 kOhm of rhigh, which put the pin at 1.2 to 1.7 V at ss_cold, against a bandgap fed from VIN = 1.5 V.
+     - medium
+     - The resistor is removed. It only served the cascodes of the bias mirrors, which the core no longer has, and the pin now sits one VGS above VSS.
+     - netlist/ldo_cascode.spice. A pin-voltage figure and the system bench are not written yet (``ankpsr:bandgap``).
+   * - K.8
+     - 19 pF on VO, 5 pF on VA and 2 x 10 pF of filter capacitors, two more isolboxes and 1.9 MOhm of rhigh may overrun the 24 000 um2 line of the amplifier and drive.
+     - medium
+     - The MIM is to be stacked over the drive's devices.
+     - ``ldo_cascode:spec:area``.
+   * - K.9
+     - If the filtered gate of the VO follower's 2 uA had its capacitor on VSS, VDRV's ripple would become current into VO.
+     - low
+     - The capacitor is on VDRV (doc/ldo_core.rst).
+     - netlist/ldo_cascode.spice.
+   * - K.10
+     - Undershoot, the release peak, start-up, iq, cout, soa and psrr_real_pump have no results for the changed drive.
+     - medium
+     - They follow with the boost, the core-closing work and the pumps.
+     - The pending rows of each.
+   * - K.11
+     - With RF shorted PSRR moves by only 0.3 to 1.5 dB.
+     - low
+     - Recorded per corner: the committed records give 0.2 to 0.6 dB. The fault is a listed miss.
+     - runs/ldo_core/psrr_split_*.txt, ``ldo_cascode:faults:short_filter_resistor``.
+
+The review found sound: dropping the pull-up's cascode (its own runs gave 1.4 to 1.9 uS of ripple current per volt of VDRV at 1 MHz, and the device stays saturated with 0.51 V across it), the sensors in isolboxes, VOUT's accuracy at the corners, and the plain long bias mirrors for DC.
+

@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+"""Command bench of ldo_cascode for signoff: dc, psrr or loop at one corner.
+
+The core has several nested high-gain loops, and a cold operating point found from scratch often
+diverges. Every run therefore starts at 27 C, where Newton converges from a generic .nodeset, and
+walks to the corner's temperature, VIN and load by dc sweeps. Each analysis starts from the .nodeset
+of the state the walk reached, written from an ASCII raw file.
+"""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ankpsr import benchcalc  # noqa: E402
+from ankpsr.benchcalc import BenchError  # noqa: E402
+
+SUPPLIES = ROOT / "benches" / "ldo_supplies.sp"
+KIT = "ihp-sg13g2"
+
+VIN_START = 1.5
+LOAD_START = 10e-3
+DC_VINS = (1.5, 1.8, 2.5, 3.0, 3.6)
+DC_LOADS = (0.0, 0.1e-3, 1e-3, 10e-3)
+LOOP_LOADS = (10e-3, 3e-3, 1e-3, 0.3e-3, 0.1e-3, 0.0)
+LOAD_STEP = 0.1e-3
+VIN_STEP = 0.05
+PSRR_BAND = (10.0, 1e6)
+REPLICA_CURRENT = 100.8e-6
+NEWTON_STEPS = 4
+IBIAS_START = 1e-6
+START_LOADS = (10e-3, 1e-3, 3e-3, 0.3e-3)
+
+# Starting guess at 27 C, 1.5 V and 10 mA; every later state comes from the walk.
+GENERIC = {
+    "vout": 1.2, "vbst": 2.34, "vdrv": 2.44, "xdut.vint": 1.4, "xdut.vg": 2.34, "xdut.vpg": 1.89,
+    "xdut.z": 1.2, "xdut.vo": 1.2, "xdut.va": 0.45, "xdut.vfb": 0.6, "xdut.vbn": 1.9, "xdut.vbp": 0.53,
+    "xdut.dnm": 1.32, "xdut.snm": 1.32, "xdut.snd": 1.59, "xdut.spd": 0.71, "xdut.pd": 1.64,
+    "xdut.pg": 1.64, "xdut.ps": 1.56, "xdut.psf": 1.56, "xdut.ptd": 1.6, "xdut.tail": 1.52,
+    "xdut.ad": 0.6, "xdut.nsd": 0.7, "ibias": 0.6, "xdut.ptf": 1.6,
+}
+
+# Operating point printed by the psrr bench at 10 mA
+OP_NODES = {"vint": "xdut.vint", "vg": "xdut.vg", "vdrv": "vdrv", "vpg": "xdut.vpg", "z": "xdut.z",
+            "vo": "xdut.vo", "vbn": "xdut.vbn", "vbp": "xdut.vbp", "vout": "vout"}
+
+# Sensor devices of the class-AB drive whose source and p-well sit on VOUT; the inner loop is
+# broken by moving these terminals to their own net (design review, finding 10).
+SENSORS = {"XSN": (3, 4), "XSNC": (4,), "XSP": (3, 4)}
+
+# Operating state: a device that must conduct is off, or the gate filter carries current.
+STATE_VOUT = (1.0, 1.4)
+STATE_VG_DROP = 0.02
+STATE_PULLUP_ROOM = 0.05
+STATE_PASS_DRIVE = 0.1
+STATE_CASCODE_DRIVE = 0.3
+
+
+class Bench:
+    def __init__(self, folder, header, cells, temp, ibias):
+        self.folder = Path(folder)
+        self.header = Path(header).read_text()
+        self.cells = Path(cells).read_text()
+        self.supplies = SUPPLIES.read_text()
+        self.temp = temp
+        self.ibias = ibias
+        self.runs = 0
+        self.setting = {"ibias": IBIAS_START, "vin": VIN_START, "viset": LOAD_START, "vswset": 0.85}
+
+    def run(self, name, control, nodes, cells=None, temp=None):
+        """One ngspice run in its own folder; returns the vectors of the raw file it writes.
+
+        With `temp` the header's .temp line is replaced: an 'option temp' inside the control
+        section does not reach the kit's compiled models, so the walk starts from a header at 27 C.
+        """
+        self.runs += 1
+        folder = self.folder / f"{self.runs:02d}_{name}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+        shutil.copy(Path(pdk_root, KIT, "libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
+        header = self.header if temp is None else with_temperature(self.header, temp)
+        deck = "\n".join([
+            f"* ldo_cascode bench step {name}",
+            header,
+            cells or self.cells,
+            self.supplies,
+            benchcalc.nodeset(nodes),
+            ".control",
+            "set num_threads=1",
+            "set filetype=ascii",
+            *(f"alter {source} dc = {value:.6g}" for source, value in self.setting.items()),
+            control.strip(),
+            "write out.raw",
+            ".endc",
+            ".end",
+            "",
+        ])
+        (folder / "deck.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env={**os.environ, "PDK_ROOT": pdk_root, "PDK": KIT})
+        log = result.stdout + result.stderr
+        (folder / "ngspice.log").write_text(log)
+        failed = [line.strip() for line in log.splitlines()
+                  if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation(s) aborted" in line.lower()]
+        if result.returncode != 0 or failed:
+            raise BenchError(f"{folder}: {failed[0] if failed else f'ngspice status {result.returncode}'}")
+        return benchcalc.read_raw(folder / "out.raw"), log
+
+    # WALK TO THE CORNER
+    def start(self):
+        """State at the corner's temperature and IBIAS, VIN = 1.5 V, 10 mA and VSW set from the replica."""
+        state = None
+        for load in START_LOADS:
+            self.setting["viset"] = load
+            try:
+                data, _ = self.run(f"op27_{load * 1e3:g}mA", "op", GENERIC, temp=27)
+                state = benchcalc.node_voltages(data)
+            except BenchError:
+                continue
+            if state_margin(state) > 0:
+                break
+            state = None
+        if state is None:
+            raise BenchError(f"no valid operating point at 27 C for loads {START_LOADS}")
+        if self.setting["viset"] != LOAD_START:
+            data = self.sweep("load27", state, "viset", LOAD_START, LOAD_STEP, temp=27)
+            state = benchcalc.node_voltages(data)
+        if not math.isclose(self.temp, 27):
+            step = -1 if self.temp < 27 else 1
+            data, _ = self.run("temperature", f"dc temp 27 {self.temp:g} {step}", state, temp=27)
+            if state_margin(benchcalc.node_voltages(data, 0)) <= 0:
+                raise BenchError("the walk in temperature starts from a wrong operating point")
+            state = benchcalc.node_voltages(data)
+        if not math.isclose(self.ibias, IBIAS_START):
+            data = self.sweep("ibias", state, "ibias", self.ibias, (self.ibias - IBIAS_START) / 10)
+            state = benchcalc.node_voltages(data)
+
+        # VSW: Newton on the replica's current, each step from the state before
+        for step in range(NEWTON_STEPS):
+            data, log = self.run(f"vsw{step}", "op\nprint i(vrs) @n.xrep.nsg13_hv_nmos[gm]", state)
+            current, gm = _printed(log, "i(vrs)"), _printed(log, "@n.xrep.nsg13_hv_nmos[gm]")
+            state = benchcalc.node_voltages(data)
+            self.setting["vswset"] += (REPLICA_CURRENT + current) / gm
+        data, _ = self.run("vsw", "op", state)
+        self.vsw = self.setting["vswset"]
+        return benchcalc.node_voltages(data)
+
+    def sweep(self, name, state, source, stop, step, temp=None):
+        """dc sweep of one source from its present setting; the nodes at every point of the sweep."""
+        start = self.setting[source]
+        count = int(round(abs(stop - start) / abs(step)))
+        signed = abs(step) if stop >= start else -abs(step)
+        data, self.last_log = self.run(name, f"dc {source} {start:.6g} {stop:.6g} {signed:.6g}", state, temp=temp)
+        points = len(next(iter(data.values())))
+        if points != count + 1:
+            raise BenchError(f"{name}: {points} points, expected {count + 1}")
+        self.setting[source] = stop
+        return data
+
+    def at_vin(self, state, vin):
+        if math.isclose(vin, VIN_START):
+            return state
+        data = self.sweep(f"vin{vin:g}", state, "vin", vin, VIN_STEP)
+        return benchcalc.node_voltages(data)
+
+
+def with_temperature(header, temp):
+    text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
+    if count != 1:
+        raise BenchError(f"the header holds {count} .temp lines, not one")
+    return text
+
+
+def analysis_temp(log):
+    """Temperature of the last analysis that ngspice reports in a log."""
+    found = re.findall(r"Doing analysis at TEMP = (\S+)", log)
+    if not found:
+        raise BenchError("the log names no analysis temperature")
+    return float(found[-1])
+
+
+def _printed(log, name):
+    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise BenchError(f"{name} was not printed")
+    value = float(found.group(1))
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {value}")
+    return value
+
+
+def state_margin(nodes):
+    """Least margin in volts of the checks on a conducting, unlatched operating point."""
+    vout = nodes["vout"]
+    return min(
+        vout - STATE_VOUT[0], STATE_VOUT[1] - vout,
+        nodes["xdut.vg"] - nodes["vbst"] + STATE_VG_DROP,
+        nodes["vdrv"] - nodes["xdut.vpg"] - STATE_PULLUP_ROOM,
+        nodes["xdut.vpg"] - vout - STATE_PASS_DRIVE,
+        nodes["xdut.vg"] - nodes["xdut.vint"] - STATE_CASCODE_DRIVE,
+    )
+
+
+def split_inner_loop(cells):
+    """The cells with the drive's sensors moved onto their own net VOS and a probe to VOUT."""
+    lines = cells.splitlines()
+    inside = False
+    moved = set()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if fields[:2] == [".subckt", "ldo_cascode"]:
+            inside = True
+        elif inside and fields and fields[0].lower() == ".ends":
+            lines.insert(number, "Vinner VOS VOUT dc 0 ac 0")
+            break
+        elif inside and fields and fields[0].upper() in SENSORS:
+            for terminal in SENSORS[fields[0].upper()]:
+                if fields[terminal].upper() != "VOUT":
+                    raise BenchError(f"{fields[0]} terminal {terminal} is {fields[terminal]}, not VOUT")
+                fields[terminal] = "VOS"
+            lines[number] = " ".join(fields)
+            moved.add(fields[0].upper())
+    missing = set(SENSORS) - moved
+    if missing or not inside:
+        raise BenchError(f"no sensor devices {sorted(missing)} in ldo_cascode to break the inner loop at")
+    return "\n".join(lines) + "\n"
+
+
+# BENCHES
+def dc(bench):
+    state = bench.start()
+    vin_data = bench.sweep("vin", state, "vin", DC_VINS[-1], VIN_STEP)
+    vouts, margins = [], []
+    for vin in DC_VINS:
+        index = int(round((vin - VIN_START) / VIN_STEP))
+        start = benchcalc.node_voltages(vin_data, index)
+        bench.setting.update(vin=vin, viset=LOAD_START)
+        data = bench.sweep(f"load{vin:g}", start, "viset", 0.0, LOAD_STEP)
+        for load in DC_LOADS:
+            nodes = benchcalc.node_voltages(data, int(round((LOAD_START - load) / LOAD_STEP)))
+            vouts.append(nodes["vout"])
+            margins.append(state_margin(nodes))
+    return {"vout_min": min(vouts), "vout_max": max(vouts), "state_margin_v": min(margins),
+            "state_ok": 1 if min(margins) > 0 else 0, "vsw_v": bench.vsw, "temp_c": analysis_temp(bench.last_log)}
+
+
+def psrr(bench, vdd):
+    state = bench.at_vin(bench.start(), vdd)
+    data, log = bench.run("ac", "alter vin acmag = 1\nac dec 20 10 20e6", state)
+    freqs = [f.real for f in data["frequency"]]
+    transfer = [vout / vin for vout, vin in zip(data["v(vout)"], data["v(vin)"])]
+    least, at = benchcalc.rejection_min(freqs, transfer, *PSRR_BAND)
+    return {"psrr_min_db": least, "psrr_min_hz": at,
+            "psrr_1meg_db": -benchcalc.db(benchcalc.value_at(freqs, transfer, 1e6)),
+            "psrr_10meg_db": -benchcalc.db(benchcalc.value_at(freqs, transfer, 10e6)),
+            "vint_1meg_db": benchcalc.db(benchcalc.value_at(freqs, data["v(xdut.vint)"], 1e6)),
+            "vsw_v": bench.vsw, "temp_c": analysis_temp(log),
+            **{f"{name}_v": state[node] for name, node in OP_NODES.items()}}
+
+
+def loop(bench, vdd):
+    state = bench.at_vin(bench.start(), vdd)
+    loads = bench.sweep("load", state, "viset", 0.0, LOAD_STEP)
+    inner_cells = split_inner_loop(bench.cells)
+    figures = {}
+    margins = {}
+    for load in LOOP_LOADS:
+        nodes = benchcalc.node_voltages(loads, int(round((LOAD_START - load) / LOAD_STEP)))
+        name = f"{load * 1e3:g}mA"
+        bench.setting["viset"] = load
+        outer, _ = bench.run(f"outer{name}", "alter vprobe acmag = 1\nac dec 40 10 1e9", nodes)
+        freqs = [f.real for f in outer["frequency"]]
+        gain = [-ret / inj for ret, inj in zip(outer["v(vout)"], outer["v(vsense)"])]
+        ugf, pm_outer = benchcalc.worst_margin(benchcalc.phase_margins(freqs, gain))
+        inner, log = bench.run(f"inner{name}", "alter @v.xdut.vinner[acmag] = 1\nac dec 40 10 1e9",
+                             {**nodes, "xdut.vos": nodes["vout"]}, cells=inner_cells)
+        gain = [-ret / inj for ret, inj in zip(inner["v(vout)"], inner["v(xdut.vos)"])]
+        _, pm_inner = benchcalc.worst_margin(benchcalc.phase_margins(freqs, gain))
+        margins[load] = min(pm_outer, pm_inner)
+        figures[f"pm_outer_{name.replace('.', 'p')}"] = pm_outer
+        figures[f"pm_inner_{name.replace('.', 'p')}"] = pm_inner
+        if load == LOAD_START:
+            figures["ugf_hz"] = ugf
+    figures["temp_c"] = analysis_temp(log)
+    figures["pm_min_deg"] = min(value for load, value in margins.items() if load > 0)
+    figures["pm_noload_deg"] = margins[0.0]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=("dc", "psrr", "loop"))
+    arguments = parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_IBIAS"]))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if arguments.bench == "dc":
+            figures = dc(bench)
+        elif arguments.bench == "psrr":
+            figures = psrr(bench, vdd)
+        else:
+            figures = loop(bench, vdd)
+    except KeyError as error:
+        print(f"error: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (BenchError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+[schematic]
+SN = 20.0

@@ -1,0 +1,2 @@
+[schematic]
+MP = { model = "sg13_hv_nmos", w = "500u", l = 0.45, ng = 50, m = 20 }

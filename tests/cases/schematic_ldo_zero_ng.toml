@@ -1,0 +1,2 @@
+[schematic]
+MP = { model = "sg13_hv_nmos", w = 500.0, l = 0.45, ng = 0, m = 20 }

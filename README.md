@@ -4,6 +4,8 @@ ankpsr sizes analog blocks on IHP SG13G2 and proves each choice in ngspice. Its 
 
 The first cell built is `cascode_filter`: the follower MN_CASC, the filter resistor RF (rhigh) and the filter capacitor CF (cap_cmim). Its sizes live in `layout/cascode_filter.toml`, which both the layout generator and the schematic writer read. The design notes are in `doc/`.
 
+The LDO core of `ldo_cascode` is drawn on the schematic (`xschem/ldo_cascode.sch`, written from the `[schematic]` sizes in `layout/ldo_cascode.toml`) and judged by three command benches, `benches/ldo_bench.py dc|psrr|loop`, at every corner (doc/ldo_core.rst). The pumps drive it from averaged models in the bench until they are built.
+
 The stage-1 model, `ankpsr model`, predicts the binding rows of the whole LDO from device tables measured with ngspice at every corner (`tables/`), compares four candidate cores, and starts from the hand-sized design in `layout/ldo_cascode.toml` (doc/ldo_model.rst).
 
 ## Use
@@ -32,13 +34,14 @@ These must already be on the machine:
 | Target | What it does |
 |---|---|
 | `make gds` | draws every layout from its sizing file into `build/gds/` |
-| `make netlist` | writes the xschem schematic from the sizing file and netlists it |
+| `make netlist` | writes the xschem schematics of cascode_filter and ldo_cascode from their sizing files and netlists them |
 | `make drc` | runs signoff's drc check, the kit's KLayout deck, on the layouts |
 | `make test` | runs the unit tests in `.venv/` |
 | `make signoff` | builds and runs `signoff run` on both configurations |
-| `make views` | copies the built schematic and netlist over the committed ones after a sizing change |
+| `make views` | copies the built schematics and netlists over the committed ones after a sizing change |
 | `make filter-runs` | reruns the cascode_filter benches and the hand calculation into `runs/cascode_filter/` |
 | `make tables` | measures the device tables of every corner with ngspice into `tables/` |
 | `make model-runs` | reruns the stage-1 model, its PSRR plot and the cell comparison into `runs/model/` and `doc/` |
+| `make core-runs` | reruns the LDO core's dc, psrr and loop benches on the schematic and the PSRR split into `runs/ldo_core/` |
 
 `.ci/run` installs the Debian packages that the two commands need, runs `make test` and `make signoff` on a fresh clone, fails unless both configurations end in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints `signoff/pending` and the time of each step.
