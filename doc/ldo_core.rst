@@ -139,7 +139,7 @@ The figures come from ``make core-runs``: runs/ldo_core/dc_schematic.txt, psrr_s
 
 VOUT stays within 1.198 to 1.210 V, phase_margin holds 47.6 degrees or more and phase_margin_noload 39.3 degrees or more, and every point of the dc bench is a valid state. The 30 mismatch samples at tt give 1.187 to 1.217 V (same dc record). PSRR misses the 40 dB row at ss_hot_fastrc, ss_hot_lowbias and ss_cold_highbias, by at most 1.2 dB, and the row stays pending with 38.8 dB. The stretch figure psrr_10meg_db is 21.0 to 35.5 dB against 46 dB, because COUT alone holds VOUT there.
 
-The outer loop crosses at 135 to 349 kHz, and the inner loop's margin is 52 to 63 degrees at 10 mA. Each bench prints temp_c, the temperature of its last analysis, which is the corner's at every corner. The outer loop's margin is the lower one at light load.
+The 80 uA bleeder covers the pass device's leakage at 125 C, since VOUT stays at or below 1.205 V at 0 mA at the hot corners, and it holds the margin at 0 mA. The outer loop crosses at 135 to 349 kHz, and the inner loop's margin is 52 to 63 degrees at 10 mA. Each bench prints temp_c, the temperature of its last analysis, which is the corner's at every corner. The outer loop's margin is the lower one at light load.
 
 Operating points at 10 mA and VIN = 1.5 V (psrr record):
 

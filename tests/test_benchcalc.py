@@ -1,7 +1,6 @@
 import cmath
 import math
 import os
-import shutil
 import subprocess
 
 import pytest
@@ -138,7 +137,6 @@ def test_crossing_just_below_unity_counts():
 
 
 # REJECTION OF A SIMULATED RC AGAINST A HAND CALCULATION
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
 def test_rc_rejection_from_ngspice_raw(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text("* rc\nVin in 0 dc 0 ac 1\nR1 in out 1k\nC1 out 0 159.155n\n.control\nset filetype=ascii\n"
