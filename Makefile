@@ -32,11 +32,11 @@ $(VENV)/ready: pyproject.toml
 # LAYOUT
 gds: $(CELLS:%=build/gds/%.gds)
 
-build/gds/cascode_filter.gds: ankpsr/layout/cascode_filter.py ankpsr/layout/geometry.py ankpsr/sizing.py $(SIZING)
+build/gds/cascode_filter.gds: ankpsr/layout/cascode_filter.py ankpsr/layout/drawing.py ankpsr/layout/geometry.py ankpsr/sizing.py $(SIZING)
 	@mkdir -p $(@D)
 	klayout -zz -r ankpsr/layout/cascode_filter.py -rd sizing=$(SIZING) -rd out=$@
 
-build/gds/iso_nmos.gds: ankpsr/layout/iso_nmos.py ankpsr/layout/geometry.py
+build/gds/iso_nmos.gds: ankpsr/layout/iso_nmos.py ankpsr/layout/drawing.py ankpsr/layout/geometry.py
 	@mkdir -p $(@D)
 	klayout -zz -r ankpsr/layout/iso_nmos.py -rd w=10 -rd l=0.45 -rd fingers=2 -rd out=$@
 

@@ -1,12 +1,11 @@
 import cmath
 import math
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from . import network
 from . import tables as table_source
 from .network import Network
+from .sizing import SizingError, read_toml
 
 VREF = 0.6
 VOUT = 1.2
@@ -53,13 +52,9 @@ _TEXT_KEYS = {"sizing", "body", "model"}
 
 def _read_toml(path):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read: {error.strerror}") from None
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: {error}") from None
+        return read_toml(path)
+    except SizingError as error:
+        raise ModelError(str(error)) from None
 
 
 def load_sizing(path):

@@ -5,13 +5,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from decimal import Decimal
 from pathlib import Path
 
 import jinja2
 
-from ankpsr.sizing import SizingError, load_cascode_filter
+from ankpsr.sizing import SizingError, load_cascode_filter, read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "templates"
@@ -91,7 +90,7 @@ def _device(source, name, kind, entry):
 def load_ldo_cascode(sizing_path):
     """Devices of the [schematic] section by instance name, each with its model and sizes as text."""
     source = Path(sizing_path)
-    data = _read_sizing(source)
+    data = read_toml(source)
     section = data.get("schematic")
     if not isinstance(section, dict):
         raise SizingError(f"{source}: section [schematic] is missing")
@@ -108,17 +107,6 @@ def load_ldo_cascode(sizing_path):
     if missing:
         raise SizingError(f"{source}: [schematic] lacks entries for {missing}")
     return devices
-
-
-def _read_sizing(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read: {error.strerror}") from None
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not TOML: {error}") from None
 
 
 # SCHEMATIC FROM SIZING
@@ -142,7 +130,7 @@ CELLS = tuple(_CONTEXT)
 
 def cell_of(sizing_path):
     """The cell a sizing file sizes, told by its sections."""
-    data = _read_sizing(sizing_path)
+    data = read_toml(sizing_path)
     if "schematic" in data:
         return "ldo_cascode"
     if "mn_casc" in data:

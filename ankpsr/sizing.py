@@ -100,6 +100,18 @@ def parse_cascode_filter(text, source="sizing"):
     return CascodeFilter(**parts)
 
 
+def read_toml(path):
+    """The tables of a TOML file, or a SizingError that names the file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read: {error.strerror}") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML: {error}") from None
+
+
 def load_cascode_filter(path):
     path = Path(path)
     try:

@@ -7,15 +7,8 @@ sys.path.insert(0, str(ROOT))
 
 import klayout.db as db  # noqa: E402
 
-from ankpsr.layout.geometry import GeometryError, cut_array, is_closed_ring, ring  # noqa: E402
-
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "NWell": (31, 0),
-}
-PINS = {"Metal1": (8, 2, 25), "Metal2": (10, 2, 25)}
-CUTS = {"Cont": (160, 200, 70), "Via1": (190, 290, 50)}  # size, space, metal enclosure
+from ankpsr.layout.drawing import LAYERS, Drawing, micro, shapes_of  # noqa: E402
+from ankpsr.layout.geometry import GeometryError, is_closed_ring, ring  # noqa: E402
 
 # PLAN, NM FROM THE DEVICE'S ACTIV CORNER
 POLY_BAR = (-1000, -500)    # gate strap
@@ -38,39 +31,6 @@ RING_INSET = 400            # contacts kept off the ring's corners
 ISO_M1 = (-680, -400)       # the PCell's contact ring on Metal1, from its origin
 
 GRID = 10                   # nm, the step of a finger width
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(self, name, box):
-        self.cell.shapes(self.index[name]).insert(db.Box(*box))
-
-    def cuts(self, name, box):
-        size, space, enclosure = CUTS[name]
-        for cut in cut_array(box, size, space, enclosure):
-            self.box(name, cut)
-
-    def pin(self, metal, box, net):
-        layer, pin_type, text_type = PINS[metal]
-        self.cell.shapes(self.layout.layer(layer, pin_type)).insert(db.Box(*box))
-        middle = db.Trans((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-        self.cell.shapes(self.layout.layer(layer, text_type)).insert(db.Text(net, middle))
-
-    def place(self, child, x, y):
-        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(x, y)))
-
-
-def micro(value):
-    return f"{value:.6g}u"
-
-
-def shapes_of(cell, layer_index):
-    return sorted((polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layer_index)).merged().each()),
-                  key=lambda box: (box.left, box.bottom))
 
 
 # SIZING
