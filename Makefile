@@ -154,6 +154,8 @@ $(MODEL_RUNS)/study_%.txt: layout/ldo_cascode.toml ankpsr/model.py | $(VENV)/rea
 CORE_RUNS := runs/ldo_core
 CORE_CORNERS := tt ss_cold ss_hot_fastrc ff_hot ff_cold_slowrc ss_hot_lowbias ff_hot_lowbias ss_cold_highbias ff_cold_highbias
 JOBS ?= 4
+VDS_TARGETS := 0.1,0.085,0.075,0.06,0.05,0.04,0.03
+REST_CHECK_LOADS := 0 0.0001
 
 .PHONY: core-runs
 core-runs: netlist
@@ -166,3 +168,9 @@ core-runs: netlist
 	  > $(CORE_RUNS)/loop_schematic.txt; tail -n 1 $(CORE_RUNS)/loop_schematic.txt | grep -q '^Not a sign-off'
 	printf '%s\n' $(CORE_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
 	  '{ echo "# python3 benches/ldo_psrr_split.py {}"; python3 benches/ldo_psrr_split.py {}; } > $(CORE_RUNS)/psrr_split_{}.txt'
+	{ echo "# python3 benches/ldo_psrr_split.py ss_hot_fastrc --vds $(VDS_TARGETS)"; \
+	  python3 benches/ldo_psrr_split.py ss_hot_fastrc --vds $(VDS_TARGETS); } > $(CORE_RUNS)/psrr_vds_ss_hot_fastrc.txt
+	for load in $(REST_CHECK_LOADS); do \
+	  { echo "# python3 benches/ldo_rest_check.py ss_hot_lowbias --load $$load"; \
+	    python3 benches/ldo_rest_check.py ss_hot_lowbias --load $$load; } > $(CORE_RUNS)/rest_check_ss_hot_lowbias_$$load.txt || exit 1; \
+	done

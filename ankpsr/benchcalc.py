@@ -150,3 +150,86 @@ def worst_margin(crossings):
     if not crossings:
         raise BenchError("no crossing to judge")
     return min(crossings, key=lambda item: item[1])
+
+
+def gain_margins(freqs, loop_gain):
+    """(Hz, gain margin in dB) wherever T crosses the negative real axis with |T| below one.
+
+    A crossing where |T| is still above one lies below the loop's crossover and makes the loop
+    conditionally stable, not unstable, so it is left out. A loop whose phase never reaches -180
+    degrees there has no gain margin in the sweep, and the list is empty.
+    """
+    if len(freqs) != len(loop_gain) or len(freqs) < 2:
+        raise BenchError("a loop gain needs two or more points")
+    margins = []
+    for index in range(1, len(freqs)):
+        before, after = loop_gain[index - 1], loop_gain[index]
+        if not all(math.isfinite(part) for part in (before.real, before.imag, after.real, after.imag)):
+            raise BenchError(f"loop gain is not finite near {freqs[index]:g} Hz")
+        if (before.imag > 0) == (after.imag > 0) or (before.real >= 0 and after.real >= 0):
+            continue
+        share = before.imag / (before.imag - after.imag)
+        freq = freqs[index - 1] * (freqs[index] / freqs[index - 1]) ** share
+        crossing = before + share * (after - before)
+        if crossing.real < 0 and abs(crossing) < 1.0:
+            margins.append((freq, -db(crossing)))
+    return margins
+
+
+# TRANSIENTS
+def _transient(times, values, start):
+    if len(times) != len(values) or len(times) < 2:
+        raise BenchError("a transient needs two or more points of time and value")
+    if not all(math.isfinite(value) for value in (*times, *values)):
+        raise BenchError("a transient holds a value that is not finite")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("the time of a transient does not rise at every point")
+    if not times[0] <= start < times[-1]:
+        raise BenchError(f"{start:g} s lies outside the run from {times[0]:g} to {times[-1]:g} s")
+
+
+def settling_time(times, values, start, band):
+    """Seconds from start until the values last stood more than band from their final value."""
+    _transient(times, values, start)
+    final = values[-1]
+    last = start
+    for time, value in zip(times, values):
+        if time >= start and abs(value - final) > band:
+            last = time
+    return last - start
+
+
+def ringing(times, values, start, floor=0.01):
+    """(Hz, damping ratio) of the ringing about the final value after start.
+
+    The deviation from the final value is cut into half cycles where it changes sign, and each
+    half cycle gives its largest deviation. Those below floor times the first are left out. The
+    damping comes from the mean log decrement of successive extremes, half a period apart.
+    """
+    _transient(times, values, start)
+    final = values[-1]
+    extremes = []
+    for time, value in zip(times, values):
+        deviation = value - final
+        if time < start or deviation == 0:
+            continue
+        if extremes and (deviation > 0) == (extremes[-1][1] > 0):
+            if abs(deviation) > abs(extremes[-1][1]):
+                extremes[-1] = (time, deviation)
+        else:
+            extremes.append((time, deviation))
+    if extremes:
+        extremes = [item for item in extremes if abs(item[1]) >= floor * abs(extremes[0][1])]
+    if len(extremes) < 2:
+        raise BenchError("fewer than two extremes to measure a ringing from")
+    half_period = (extremes[-1][0] - extremes[0][0]) / (len(extremes) - 1)
+    decrements = [math.log(abs(first[1]) / abs(second[1])) for first, second in zip(extremes, extremes[1:])]
+    decrement = sum(decrements) / len(decrements)
+    return 1 / (2 * half_period), decrement / math.hypot(math.pi, decrement)
+
+
+def margin_of_damping(damping):
+    """Phase margin in degrees of a two-pole loop whose closed-loop poles have this damping ratio."""
+    if not 0 < damping < 1:
+        raise BenchError(f"damping ratio {damping:g} is not between 0 and 1")
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))

@@ -18,28 +18,42 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ankpsr import benchcalc  # noqa: E402
+from ankpsr import benchcalc, corners  # noqa: E402
 from ankpsr.benchcalc import BenchError  # noqa: E402
 
 SUPPLIES = ROOT / "benches" / "ldo_supplies.sp"
+CONFIG = "signoff/ldo_cascode.toml"
+CELLS = ("netlist/cascode_filter.spice", "netlist/ldo_cascode.spice")
 KIT = "ihp-sg13g2"
 
 VIN_START = 1.5
 LOAD_START = 10e-3
-DC_VINS = (1.5, 1.8, 2.5, 3.0, 3.6)
+DC_VINS = (1.5, 1.8, 1.9, 2.5, 3.0, 3.6)  # 1.8 and 1.9 V lie either side of VDRV's fold-back knee
 DC_LOADS = (0.0, 0.1e-3, 1e-3, 10e-3)
 LOOP_LOADS = (10e-3, 3e-3, 1e-3, 0.3e-3, 0.1e-3, 0.0)
 LOAD_STEP = 0.1e-3
 VIN_STEP = 0.05
 PSRR_BAND = (10.0, 1e6)
 REPLICA_CURRENT = 100.8e-6
+
+# Rest transient of the loop bench: a held load kick of 10 % (at least 10 uA) from each operating point.
+# VOUT must stand within REST_BAND of its final value REST_SETTLE after the kick and stay there for the
+# rest of the run.
+REST_LOADS = (10e-3, 0.1e-3, 0.0)
+REST_KICK_SHARE = 0.1
+REST_KICK_LEAST = 10e-6
+REST_KICK_AT = 1e-6
+REST_KICK_EDGE = 10e-9
+REST_SETTLE = 10e-6
+REST_HOLD = 10e-6
+REST_BAND = 1e-3
 NEWTON_STEPS = 4
 IBIAS_START = 1e-6
 START_LOADS = (10e-3, 1e-3, 3e-3, 0.3e-3)
 
 # Starting guess at 27 C, 1.5 V and 10 mA; every later state comes from the walk.
 GENERIC = {
-    "vout": 1.2, "vbst": 2.34, "vdrv": 2.44, "xdut.vint": 1.4, "xdut.vg": 2.34, "xdut.vpg": 1.89,
+    "vout": 1.2, "vbst": 2.34, "vdrv": 2.7, "vint": 1.4, "xdut.vg": 2.34, "xdut.vpg": 1.89,
     "xdut.z": 1.2, "xdut.vo": 1.2, "xdut.va": 0.45, "xdut.vfb": 0.6, "xdut.vbn": 1.9, "xdut.vbp": 0.53,
     "xdut.dnm": 1.32, "xdut.snm": 1.32, "xdut.snd": 1.59, "xdut.spd": 0.71, "xdut.pd": 1.64,
     "xdut.pg": 1.64, "xdut.ps": 1.56, "xdut.psf": 1.56, "xdut.ptd": 1.6, "xdut.tail": 1.52,
@@ -47,7 +61,7 @@ GENERIC = {
 }
 
 # Operating point printed by the psrr bench at 10 mA
-OP_NODES = {"vint": "xdut.vint", "vg": "xdut.vg", "vdrv": "vdrv", "vpg": "xdut.vpg", "z": "xdut.z",
+OP_NODES = {"vint": "vint", "vg": "xdut.vg", "vdrv": "vdrv", "vpg": "xdut.vpg", "z": "xdut.z",
             "vo": "xdut.vo", "vbn": "xdut.vbn", "vbp": "xdut.vbp", "vout": "vout"}
 
 # Sensor devices of the class-AB drive whose source and p-well sit on VOUT; the inner loop is
@@ -73,7 +87,7 @@ class Bench:
         self.runs = 0
         self.setting = {"ibias": IBIAS_START, "vin": VIN_START, "viset": LOAD_START, "vswset": 0.85}
 
-    def run(self, name, control, nodes, cells=None, temp=None):
+    def run(self, name, control, nodes, cells=None, temp=None, extra=""):
         """One ngspice run in its own folder; returns the vectors of the raw file it writes.
 
         With `temp` the header's .temp line is replaced: an 'option temp' inside the control
@@ -92,6 +106,7 @@ class Bench:
             header,
             cells or self.cells,
             self.supplies,
+            extra,
             benchcalc.nodeset(nodes),
             ".control",
             "set num_threads=1",
@@ -172,6 +187,25 @@ class Bench:
         return benchcalc.node_voltages(data)
 
 
+def study_bench(corner_name, folder, cells=None, supplies=None, vdd=VIN_START):
+    """A bench outside sign-off at one corner of signoff/ldo_cascode.toml, by default on the committed netlists."""
+    corner = corners.find(corners.load(ROOT / CONFIG, root=ROOT), corner_name)
+    params = dict(corner.params, vdd=vdd)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = corners.header(corner) + "\n" + "\n".join(f".param {key}={value}" for key, value in params.items()) + "\n"
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells or committed_cells())
+    bench = Bench(folder, folder / "header.spice", folder / "cells.spice", corner.temp, params["ibias"])
+    if supplies is not None:
+        bench.supplies = supplies
+    return bench
+
+
+def committed_cells():
+    return "".join((ROOT / path).read_text() for path in CELLS)
+
+
 def with_temperature(header, temp):
     text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
     if count != 1:
@@ -205,7 +239,7 @@ def state_margin(nodes):
         nodes["xdut.vg"] - nodes["vbst"] + STATE_VG_DROP,
         nodes["vdrv"] - nodes["xdut.vpg"] - STATE_PULLUP_ROOM,
         nodes["xdut.vpg"] - vout - STATE_PASS_DRIVE,
-        nodes["xdut.vg"] - nodes["xdut.vint"] - STATE_CASCODE_DRIVE,
+        nodes["xdut.vg"] - nodes["vint"] - STATE_CASCODE_DRIVE,
     )
 
 
@@ -238,7 +272,7 @@ def split_inner_loop(cells):
 def dc(bench):
     state = bench.start()
     vin_data = bench.sweep("vin", state, "vin", DC_VINS[-1], VIN_STEP)
-    vouts, margins = [], []
+    vouts, margins, drive = [], [], []
     for vin in DC_VINS:
         index = int(round((vin - VIN_START) / VIN_STEP))
         start = benchcalc.node_voltages(vin_data, index)
@@ -248,8 +282,9 @@ def dc(bench):
             nodes = benchcalc.node_voltages(data, int(round((LOAD_START - load) / LOAD_STEP)))
             vouts.append(nodes["vout"])
             margins.append(state_margin(nodes))
+            drive.append(nodes["vdrv"])
     return {"vout_min": min(vouts), "vout_max": max(vouts), "state_margin_v": min(margins),
-            "state_ok": 1 if min(margins) > 0 else 0, "vsw_v": bench.vsw, "temp_c": analysis_temp(bench.last_log)}
+            "state_ok": 1 if min(margins) > 0 else 0, "vdrv_max_v": max(drive), "vsw_v": bench.vsw, "temp_c": analysis_temp(bench.last_log)}
 
 
 def psrr(bench, vdd):
@@ -261,7 +296,7 @@ def psrr(bench, vdd):
     return {"psrr_min_db": least, "psrr_min_hz": at,
             "psrr_1meg_db": -benchcalc.db(benchcalc.value_at(freqs, transfer, 1e6)),
             "psrr_10meg_db": -benchcalc.db(benchcalc.value_at(freqs, transfer, 10e6)),
-            "vint_1meg_db": benchcalc.db(benchcalc.value_at(freqs, data["v(xdut.vint)"], 1e6)),
+            "vint_1meg_db": benchcalc.db(benchcalc.value_at(freqs, data["v(vint)"], 1e6)),
             "vsw_v": bench.vsw, "temp_c": analysis_temp(log),
             **{f"{name}_v": state[node] for name, node in OP_NODES.items()}}
 
@@ -272,27 +307,64 @@ def loop(bench, vdd):
     inner_cells = split_inner_loop(bench.cells)
     figures = {}
     margins = {}
+    settling = []
     for load in LOOP_LOADS:
         nodes = benchcalc.node_voltages(loads, int(round((LOAD_START - load) / LOAD_STEP)))
-        name = f"{load * 1e3:g}mA"
+        name = f"{load * 1e3:g}mA".replace(".", "p")
         bench.setting["viset"] = load
         outer, _ = bench.run(f"outer{name}", "alter vprobe acmag = 1\nac dec 40 10 1e9", nodes)
-        freqs = [f.real for f in outer["frequency"]]
-        gain = [-ret / inj for ret, inj in zip(outer["v(vout)"], outer["v(vsense)"])]
-        ugf, pm_outer = benchcalc.worst_margin(benchcalc.phase_margins(freqs, gain))
+        ugf, pm_outer, gm_outer = loop_margins(outer, "v(vsense)")
         inner, log = bench.run(f"inner{name}", "alter @v.xdut.vinner[acmag] = 1\nac dec 40 10 1e9",
-                             {**nodes, "xdut.vos": nodes["vout"]}, cells=inner_cells)
-        gain = [-ret / inj for ret, inj in zip(inner["v(vout)"], inner["v(xdut.vos)"])]
-        _, pm_inner = benchcalc.worst_margin(benchcalc.phase_margins(freqs, gain))
+                               {**nodes, "xdut.vos": nodes["vout"]}, cells=inner_cells)
+        _, pm_inner, gm_inner = loop_margins(inner, "v(xdut.vos)")
         margins[load] = min(pm_outer, pm_inner)
-        figures[f"pm_outer_{name.replace('.', 'p')}"] = pm_outer
-        figures[f"pm_inner_{name.replace('.', 'p')}"] = pm_inner
+        for loop_name, phase, gain in (("outer", pm_outer, gm_outer), ("inner", pm_inner, gm_inner)):
+            figures[f"pm_{loop_name}_{name}"] = phase
+            if gain is not None:
+                figures[f"gm_{loop_name}_{name}"] = gain
         if load == LOAD_START:
             figures["ugf_hz"] = ugf
+        if load in REST_LOADS:
+            times, vout = rest_transient(bench, name, load, nodes)
+            settling.append(benchcalc.settling_time(times, vout, REST_KICK_AT, REST_BAND))
     figures["temp_c"] = analysis_temp(log)
     figures["pm_min_deg"] = min(value for load, value in margins.items() if load > 0)
     figures["pm_noload_deg"] = margins[0.0]
+    figures["rest_settle_us"] = max(settling) * 1e6
+    figures["rest_settled"] = rest_settled(settling)
     return figures
+
+
+def loop_margins(data, injected):
+    """(crossover Hz, phase margin, gain margin or None) of the loop broken where injected is driven.
+
+    The gain margin is the least one where the phase passes -180 degrees with |T| below one; a loop
+    whose phase does not pass -180 degrees there up to the end of the sweep has none.
+    """
+    freqs = [f.real for f in data["frequency"]]
+    gain = [-ret / inj for ret, inj in zip(data["v(vout)"], data[injected])]
+    ugf, phase = benchcalc.worst_margin(benchcalc.phase_margins(freqs, gain))
+    gains = benchcalc.gain_margins(freqs, gain)
+    return ugf, phase, min(margin for _, margin in gains) if gains else None
+
+
+def rest_transient(bench, name, load, nodes):
+    """Times and VOUT of a held load kick from the operating point in nodes."""
+    kick = max(REST_KICK_SHARE * load, REST_KICK_LEAST)
+    end = REST_KICK_AT + REST_SETTLE + REST_HOLD
+    source = f"Ikick vout 0 dc 0 pulse(0 {kick:.6g} {REST_KICK_AT:.6g} {REST_KICK_EDGE:.6g} {REST_KICK_EDGE:.6g} 1 2)"
+    data, _ = bench.run(f"rest{name}", f"save vout\ntran 2n {end:.6g} 0 10n", nodes, extra=source)
+    times = data["time"]
+    if times[-1] < end * (1 - 1e-9):
+        raise BenchError(f"rest transient at {name} stopped at {times[-1]:g} s, before {end:g} s")
+    return times, data["v(vout)"]
+
+
+def rest_settled(settling):
+    """1 when VOUT settled within REST_SETTLE after every kick, else 0."""
+    if not settling:
+        raise BenchError("no rest transient was run")
+    return 1 if max(settling) <= REST_SETTLE else 0
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@
 Vin vin 0 dc {vdd} ac 0
 Vref vref 0 dc {vref}
 Ibias 0 ibias dc {ibias}
-Xdut vin 0 vout vsense vref ibias vbst vsw vdrv ldo_cascode
+Xdut vin 0 vout vsense vref ibias vbst vsw vdrv vint ldo_cascode
 Vprobe vsense vout dc 0 ac 0
 
 * LOAD
@@ -28,12 +28,16 @@ Ebst bsrc vin vsw 0 1
 Rbst bsrc vbst {1/(2*fclk*3e-12)}
 
 * VDRV PUMP, AVERAGED
-* VIN + VSWD behind 2 x 24 pF, drawing its load twice from VIN. The VSWD regulator works at
-* about 0.2 V of dropout and passes 30 % of VIN's ripple, taken flat above 1 Hz.
-Chp vin hp 159n
-Rhp hp 0 1meg
-Bvswd vswd 0 V = min(1.3, 3.6 - v(vin)) + 0.3*v(hp)
-Edrv dsrc vin vswd 0 1
+* Top plates on VINT and bottom plates swinging to VSWD = min(VINT, 3.6 - VIN), behind 2 x 24 pF. Below the
+* knee it doubles VINT; above it the swing is keyed to VIN, so VDRV stays below 3.6 V by VIN - VINT at any
+* load. The pump draws its load twice from VINT.
+Bvswd vswd 0 V = max(min(v(vint), 3.6 - v(vin)), 0)
+Edrv dsrc vint vswd 0 1
 Vdm dsrc dsrc2 dc 0
 Rdrv dsrc2 vdrv {1/(2*fclk*24e-12)}
-Fdrv vin 0 Vdm 1
+Fdrv vint 0 Vdm 1
+
+* VDRV KEEPER
+* Holds VDRV a diode drop below VIN without a clock, and takes over from the idle pump near VIN = 3.6 V.
+Dkeep vin vdrv dkeep
+.model dkeep d(is=1e-15 n=1)

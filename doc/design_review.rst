@@ -196,7 +196,7 @@ These come from the benches themselves, not from a review of the plan.
 LDO-core probes and the drive-rail reviews
 ------------------------------------------
 
-These findings came from probes of four LDO cores behind the landed ``cascode_filter`` and from two reviews of the resulting changes to the plan. The stage-1 model (doc/ldo_model.rst) now carries the ones it can compute.
+Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode_filter`` and from two reviews of the resulting changes to the plan, and the stage-1 model (doc/ldo_model.rst) carries the ones it can compute. Findings 30 to 35 came from probes and cross-checks of the landed core and from a review of the drive-rail change that followed.
 
 .. list-table::
    :header-rows: 1
@@ -251,12 +251,12 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - Without the class-AB sensors and the adaptive pull-up the PSRR fell to 24.4 to 30.1 dB.
      - high
      - The full class-AB drive stays.
-     - The core keeps both sensors and the load-adaptive pull-up, and the psrr bench gives 38.8 to 42.3 dB at the nine corners (runs/ldo_core/psrr_schematic.txt). Pending ``ldo_cascode:spec:psrr/schematic``.
+     - The core keeps both sensors and the load-adaptive pull-up, and the psrr bench gives 47.2 to 56.4 dB at the nine corners with VDRV charged from VINT (runs/ldo_core/psrr_schematic.txt). ``ldo_cascode:spec:psrr`` is pending until the block has a layout.
    * - 22
      - A plain doubler put twice VIN's ripple on the drive rail.
      - high
      - VDRV = VIN + VSWD with a regulated swing and a cascoded pull-up.
-     - The model's VDRV carries VIN's ripple plus 30 % on VSWD, and its path reaches -52.5 dB at VOUT at 1 MHz, as large as the drain path at the hot corners. The VSWD study gives 54.0 to 48.1 dB of PSRR for none to all of VIN's ripple on VSWD (runs/model/study_vswd_ripple.txt). The psrr bench models VDRV the same way, and at 1 MHz VDRV's ripple is the limit of the schematic's PSRR (doc/ldo_core.rst). The pull-up has no cascode on the schematic, because the cascode left no operating point at ss_cold (review of the core, below). Pending ``ldo_cascode:spec:psrr/schematic``.
+     - The model's VDRV carries VIN's ripple plus 30 % on VSWD, and its path reaches -52.5 dB at VOUT at 1 MHz, as large as the drain path at the hot corners. The VSWD study gives 54.0 to 48.1 dB of PSRR for none to all of VIN's ripple on VSWD (runs/model/study_vswd_ripple.txt). The psrr bench modelled VDRV the same way until VDRV's ripple was found to limit the schematic's PSRR at 38.8 dB. VDRV is now charged from VINT (finding 30), and the PSRR is 47.2 to 56.4 dB (runs/ldo_core/psrr_schematic.txt). The pull-up has no cascode on the schematic, because the cascode left no operating point at ss_cold (review of the core, below). ``ldo_cascode:spec:psrr`` is pending until the block has a layout.
    * - 23
      - A charge kick met the step at five of six corners; its threshold fired at rest at ff_cold_slowrc.
      - high
@@ -271,7 +271,7 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - VDRV left the pull-up 0.22 to 0.28 V at ss_cold with the pass device's body on VSS.
      - high
      - The pass device goes into an isolbox with its body on VOUT.
-     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.19 V (ss_hot_fastrc), in the isolbox it keeps 0.05 to 0.25 V, 0.10 V at ss_cold. On the schematic the pass device's body is on VOUT and VDRV - VPG is 0.51 V or more at 10 mA (runs/ldo_core/psrr_schematic.txt). One small isolated NMOS passes signoff's drc, lvs and pex (doc/iso_nmos.rst), with its isolbox read as wells. Pending ``ldo_cascode:spec:psrr/schematic`` and ``ankpsr:tool:isolbox_junction``.
+     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.19 V (ss_hot_fastrc), in the isolbox it keeps 0.05 to 0.25 V, 0.10 V at ss_cold. On the schematic the pass device's body is on VOUT and VDRV - VPG is 0.51 V or more at 10 mA with VDRV charged from VINT (runs/ldo_core/psrr_schematic.txt). One small isolated NMOS passes signoff's drc, lvs and pex (doc/iso_nmos.rst), with its isolbox read as wells. Pending ``ldo_cascode:spec:psrr`` (no layout) and ``ankpsr:tool:isolbox_junction``.
    * - 26
      - A down-kick resting on VDRV couples its ripple onto the pass gate.
      - medium
@@ -292,6 +292,36 @@ These findings came from probes of four LDO cores behind the landed ``cascode_fi
      - medium
      - A switch across RF during start-up, the fewest clock periods, each bench timed.
      - Pending ``ankpsr:pump``.
+   * - 30
+     - With VDRV = VIN + VSWD and 30 % of VIN's ripple on VSWD, the landed core's least PSRR was 38.8 dB at ss_hot_fastrc, and neither VBST's ripple nor a shorted RF moved it by more than 0.6 dB.
+     - high
+     - VDRV is charged from VINT, the rail that MN_CASC has already filtered: top plates on VINT, bottom plates to min(VINT, 3.6 V - VIN), the load drawn twice from VINT. VINT is a probe pin of the block, so the bench reaches it.
+     - The psrr bench at all nine corners: 47.2 to 56.4 dB (runs/ldo_core/psrr_schematic.txt). The split shows VBST's ripple worth at most 0.1 dB (psrr_split_*.txt), and the VDS study that the row holds down to about 45 mV of MN_CASC's VDS at ss_hot_fastrc (psrr_vds_ss_hot_fastrc.txt). ``ldo_cascode:spec:psrr`` is pending until the block has a layout, and ``ldo_cascode:spec:psrr_real_pump`` until the pump exists.
+   * - 31
+     - A swing keyed to VINT would let VDRV reach 3.71 V when the load is released at VIN = 3.6 V.
+     - high
+     - The swing is min(VINT, 3.6 V - VIN), keyed to VIN above the knee, and the keeper from VIN holds VDRV where the pump idles. In the bench a diode stands in for the keeper. With VDRV near 3.0 V at VIN = 3.6 V the outer loop kept only 45.3 degrees at 0.1 mA (44.1 degrees without the keeper), so the amplifier's output capacitor was doubled to 10 pF.
+     - The dc bench's vdrv_max_v is 3.498 to 3.554 V over every point at all nine corners (runs/ldo_core/dc_schematic.txt). The loop bench at VIN = 3.6 V with 5 pF: runs/ldo_core/loop_ca5p_3v6.txt and loop_ca5p_nokeeper_3v6.txt; with 10 pF, 57.0 degrees or more (loop_schematic.txt). The load release at VIN = 3.6 V is pending with the soa bench (``ldo_cascode:spec:soa``).
+   * - 32
+     - The fold-back knee moved to VIN of about 1.85 V.
+     - medium
+     - The dc bench has a point on each side of the knee, VIN = 1.8 and 1.9 V.
+     - runs/ldo_core/dc_schematic.txt (VOUT and core_state at both points). The soa bench's knee point is pending (``ldo_cascode:spec:soa``).
+   * - 33
+     - The landed core alone draws 151.7 to 155.1 uA at 0 mA, VIN = 1.5 V, and with the parts not yet built the block would reach 202 to 205 uA.
+     - high
+     - The core is to be redesigned to the budget's lines, with the bleeder back to 15 to 25 uA and less standing current on VDRV.
+     - Not done here. ``ldo_cascode:spec:iq``.
+   * - 34
+     - With CZ removed the loop bench reported 59 to 62 degrees while the core oscillated after a small kick.
+     - high
+     - The loop bench kicks the load at 0, 0.1 and 10 mA at every corner and both VIN ends, and the row ``rest_settled`` of our own needs VOUT within 1 mV 10 us after each kick. The bench also prints each loop's gain margin.
+     - Row ``rest_settled``: the intact core settles within 4.4 us everywhere (runs/ldo_core/loop_schematic.txt). Its planted case open_z_cap reads 65.7 degrees or more on both loop breaks and fails the row at all 18 points (loop_open_z_cap.txt), and signoff's faults check catches it. The ringing at 0 mA, ss_hot_lowbias, gives the inner loop's margin within 5 degrees (rest_check_ss_hot_lowbias_0.txt, tests/test_ldo_rest_check.py). ``ldo_cascode:spec:rest_settled`` is pending until the block has a layout.
+   * - 35
+     - Without a boost the landed core undershoots 653 mV on the 0.1 to 10 mA step at ss_hot_lowbias.
+     - high
+     - The boost's kick moves Z as well as the pass gate.
+     - Not done here. ``ldo_cascode:spec:undershoot``.
 
 Review of the stage-1 start
 ---------------------------
@@ -357,8 +387,8 @@ The core as built on the schematic differs from the plan in six points: the pull
    * - K.1
      - PSRR is 38.8 dB at ss_hot_fastrc, a locked corner, and misses at two more. The least lies at 0.5 to 0.9 MHz, just above the outer loop's crossing.
      - high
-     - Not fixed here. The reviewer proposes to remove the ripple on VO at its source and return the outer loop to a slow crossing. On the schematic a slower outer loop lost 3 to 5 dB near 100 kHz while the core was sized (doc/ldo_core.rst).
-     - ``ldo_cascode:spec:psrr/schematic`` with its best figure.
+     - VDRV, whose ripple reached VO, is now charged from VINT (finding 30), and the outer loop crosses lower, at 66 to 167 kHz, with twice the capacitance at the amplifier's output. PSRR is 47.2 to 56.4 dB.
+     - runs/ldo_core/psrr_schematic.txt. ``ldo_cascode:spec:psrr`` is pending until the block has a layout.
    * - K.2
      - The isolboxes' n-rings are not named. The bias diode's p-well sits on VO, and with its ring on VDRV about 0.3 pF against 19 pF would put -36 dB of VDRV on VO.
      - high
@@ -390,7 +420,7 @@ The core as built on the schematic differs from the plan in six points: the pull
      - The resistor is removed. It only served the cascodes of the bias mirrors, which the core no longer has, and the pin now sits one VGS above VSS.
      - netlist/ldo_cascode.spice. A pin-voltage figure and the system bench are not written yet (``ankpsr:bandgap``).
    * - K.8
-     - 19 pF on VO, 5 pF on VA and 2 x 10 pF of filter capacitors, two more isolboxes and 1.9 MOhm of rhigh may overrun the 24 000 um2 line of the amplifier and drive.
+     - 19 pF on VO, 5 pF on VA (now 10 pF) and 2 x 10 pF of filter capacitors, two more isolboxes and 1.9 MOhm of rhigh may overrun the 24 000 um2 line of the amplifier and drive.
      - medium
      - The MIM is to be stacked over the drive's devices.
      - ``ldo_cascode:spec:area``.
@@ -407,7 +437,7 @@ The core as built on the schematic differs from the plan in six points: the pull
    * - K.11
      - With RF shorted PSRR moves by only 0.3 to 1.5 dB.
      - low
-     - Recorded per corner: the committed records give 0.2 to 0.6 dB. The fault is a listed miss.
+     - Recorded per corner. With VDRV charged from VINT the short costs 4.9 to 10.6 dB and leaves 40.3 dB at ss_hot_lowbias, still above the row, so the fault is a listed miss.
      - runs/ldo_core/psrr_split_*.txt, ``ldo_cascode:faults:short_filter_resistor``.
 
 The review found sound: dropping the pull-up's cascode (its own runs gave 1.4 to 1.9 uS of ripple current per volt of VDRV at 1 MHz, and the device stays saturated with 0.51 V across it), the sensors in isolboxes, VOUT's accuracy at the corners, and the plain long bias mirrors for DC.

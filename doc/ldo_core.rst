@@ -3,6 +3,47 @@ LDO core of ldo_cascode
 
 The core regulates VOUT to 1.2 V behind ``cascode_filter``. It is drawn at transistor level from kit devices only, in ``xschem/ldo_cascode.sch`` (written by ``make netlist`` from ``layout/ldo_cascode.toml`` and ``templates/ldo_cascode.sch.j2``), and its netlist is ``netlist/ldo_cascode.spice``. It has no layout yet, so every row below is judged on the schematic. The pumps, the level shifter, the keeper and the transient boost are not in the block yet, and the benches drive VBST, VSW and VDRV.
 
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Direction
+     - Use
+   * - VIN
+     - supply
+     - 1.5 to 3.6 V input supply
+   * - VSS
+     - ground
+     - substrate and return
+   * - VOUT
+     - output
+     - 1.2 V rail, 0 to 10 mA
+   * - VSENSE
+     - input
+     - feedback sense, tied to VOUT at the load
+   * - VREF
+     - input
+     - 0.6 V from the bandgap
+   * - IBIAS
+     - input
+     - 0.7 to 1.3 uA into the pin
+   * - VBST
+     - probe
+     - pump output and filter input, open in use
+   * - VSW
+     - probe
+     - VBST pump's driver rail, open in use
+   * - VDRV
+     - probe
+     - gate-drive rail with CDRV, open in use
+   * - VINT
+     - probe
+     - MN_CASC's source, the core's supply and the VDRV pump's input, open in use
+
 Circuit
 -------
 
@@ -23,7 +64,7 @@ The pass device is an sg13_hv_nmos source follower, 10 mm at L = 0.45 um (20 x 5
    * - Z
      - The integrating node between the sensors' mirrors and the buffer, with 3 pF.
    * - Outer amplifier
-     - A PMOS pair (8/4 um) on 4 uA at IBIAS = 1 uA, from VDRV, with an NMOS mirror load and 5 pF at its output VA. A PMOS follower (10/1 um) carries VA onto VO, the sensors' reference, which has 19 pF. The follower has a fixed 2 uA as well, from a gate filtered through 1 MOhm against 10 pF on VDRV.
+     - A PMOS pair (8/4 um) on 4 uA at IBIAS = 1 uA, from VDRV, with an NMOS mirror load and 10 pF at its output VA (two cap_cmim of 57.7 x 57.7 um). A PMOS follower (10/1 um) carries VA onto VO, the sensors' reference, which has 19 pF. The follower has a fixed 2 uA as well, from a gate filtered through 1 MOhm against 10 pF on VDRV.
    * - Bias
      - IBIAS into an NMOS diode of L = 16 um, so the pin sits one VGS above VSS. Mirrors of L = 16 um feed the amplifier's tail, the pull-up's base and the sensors' base.
    * - Divider
@@ -39,6 +80,7 @@ Several parts differ from the hand-sized start (doc/ldo_model.rst), each for a r
 - The load-adaptive pull-up is 0.4 % of the pass current, not 0.8 %. The replica forms a positive loop through VPG, and at 0.8 % its gain came close to one.
 - The NMOS sensor and its diode sit in isolboxes. With their bodies on VSS the sensors' gate stood at 2.2 to 2.4 V, too close to VDRV for the top current source.
 - VO is a PMOS follower with 19 pF, not the amplifier's output. Loaded by the sensors' bias network, the amplifier's gain was only 15 and the outer loop gave 17 dB, and without the capacitor VO carried VDRV's ripple onto VOUT.
+- The amplifier's output has 10 pF, not 5 pF. With VDRV charged from VINT, VDRV at VIN = 3.6 V falls from 3.6 V to about 3.0 V, and with 5 pF the outer loop's margin at 0.1 mA and VIN = 3.6 V fell to 45.3 degrees at ss_hot_lowbias (runs/ldo_core/loop_ca5p_3v6.txt), or 44.1 degrees with the bench's keeper removed (loop_ca5p_nokeeper_3v6.txt). The outer loop now crosses at 66 to 167 kHz at 10 mA, nearer the plan's 30 to 55 kHz.
 
 Benches
 -------
@@ -47,14 +89,16 @@ Benches
 
 - VBST is VIN + VSW behind 1/(2 fclk CFLY) with 2 x 3 pF, so VIN's ripple reaches VBST whole.
 - VSW is set per corner from a 1:100 replica of MN_CASC at 10.08 mA and 0.1 V of VDS, by Newton steps at VIN = 1.5 V, then held and folded back to 3.6 V - VIN. It never servos on the block's VINT.
-- VDRV is VIN + VSWD behind 2 x 24 pF, with 30 % of VIN's ripple on VSWD and the load drawn twice from VIN.
+- VDRV is VINT + VSWD behind 2 x 24 pF, with VSWD = min(VINT, 3.6 V - VIN), and the pump draws its load twice from VINT through the VINT pin. Below the knee (VIN of about 1.85 V) it doubles VINT, the rail that MN_CASC has already filtered. Above it VDRV stays below 3.6 V by VIN - VINT at every load (design review, findings 30 to 32).
+- A bench diode from VIN to VDRV stands in for VDRV's keeper, which holds VDRV about 0.6 V below VIN near VIN = 3.6 V, where the pump idles.
 - The load is a current sink that gives way below 0.1 V.
 
 From scratch, Newton failed or converged to wrong states at the cold and slow corners, as the kit notes warn. The bench therefore starts at 27 C from a generic .nodeset, at 10 mA or a lighter load, walks to the corner's load, temperature and IBIAS by dc sweeps, sets VSW, and then walks VIN and the load. Each analysis starts from a .nodeset of the state it reached, written from an ASCII raw file. Each point of the dc bench is checked for a conducting, unlatched state, which the row ``core_state`` of our own judges.
 
-- dc: VIN 1.5, 1.8, 2.5, 3.0 and 3.6 V by 0, 0.1, 1 and 10 mA.
+- dc: VIN 1.5, 1.8, 1.9, 2.5, 3.0 and 3.6 V by 0, 0.1, 1 and 10 mA. VIN = 1.8 and 1.9 V lie either side of VDRV's fold-back knee at every load. The bench also prints vdrv_max_v, the highest VDRV of all its points.
 - psrr: ac from 10 Hz to 20 MHz at VIN = 1.5 V and 10 mA. The least rejection from 10 Hz to 1 MHz is psrr_min_db.
-- loop: at 0, 0.1, 0.3, 1, 3 and 10 mA. The outer loop is probed by a voltage source between VOUT and VSENSE. The inner loop is broken by moving the sensors' sources and p-wells from VOUT to a net of their own, in the netlist that signoff hands the bench, with a probe source between the two (design review, finding 10). The phase margin at each load is the lower of the two, taken at the worst downward crossing of unity.
+- loop: at 0, 0.1, 0.3, 1, 3 and 10 mA. The outer loop is probed by a voltage source between VOUT and VSENSE. The inner loop is broken by moving the sensors' sources and p-wells from VOUT to a net of their own, in the netlist that signoff hands the bench, with a probe source between the two (design review, finding 10). The phase margin at each load is the lower of the two, taken at the worst downward crossing of unity. Each loop's gain margin is printed beside it, the least -20 log abs(T) where T crosses the negative real axis with abs(T) below one. A crossing with abs(T) above one lies below the crossover and makes the loop conditionally stable, so it is left out. Where no such crossing exists up to 1 GHz, no gain margin is printed.
+- rest transient, in the loop bench: at 0, 0.1 and 10 mA the load steps up by 10 % of itself (10 uA at 0 mA) in 10 ns, 1 us into a 21 us run from the operating point. rest_settle_us is the latest time after the step at which VOUT stood more than 1 mV from its value at the end of the run, over the three loads. rest_settled is 1 only when that time is 10 us or less, so VOUT must stay within 1 mV for the last 10 us of the run. The row ``rest_settled`` of our own holds it at 1 at both VIN ends.
 
 The bench finds the three sensors by their instance names, so the inner-loop split works on the schematic only. An extracted netlist renumbers devices, and the bench then fails rather than skip the split.
 
@@ -73,73 +117,129 @@ The figures come from ``make core-runs``: runs/ldo_core/dc_schematic.txt, psrr_s
      - least at
      - pm_min_deg 1.5 / 3.6 V
      - pm_noload_deg 1.5 / 3.6 V
+     - rest_settle_us 1.5 / 3.6 V
    * - tt
      - 1.2030
-     - 1.2049
-     - 40.6
-     - 632 kHz
-     - 51.9 / 50.6
-     - 44.9 / 43.6
+     - 1.2050
+     - 52.4
+     - 502 kHz
+     - 56.8 / 60.9
+     - 58.4 / 58.8
+     - 0.37 / 0.44
    * - ss_cold
      - 1.2049
-     - 1.2071
-     - 40.3
-     - 563 kHz
-     - 54.4 / 53.5
-     - 47.4 / 46.5
+     - 1.2073
+     - 54.0
+     - 447 kHz
+     - 60.3 / 63.8
+     - 62.5 / 61.9
+     - 0.34 / 0.44
    * - ss_hot_fastrc
      - 1.2026
-     - 1.2049
-     - 38.8
-     - 632 kHz
-     - 49.2 / 48.5
-     - 42.4 / 41.8
+     - 1.2051
+     - 47.2
+     - 447 kHz
+     - 55.4 / 59.0
+     - 56.2 / 56.2
+     - 4.37 / 4.22
    * - ff_hot
      - 1.1997
-     - 1.2015
-     - 40.3
-     - 709 kHz
-     - 49.0 / 47.6
-     - 41.7 / 40.4
+     - 1.2016
+     - 49.0
+     - 563 kHz
+     - 52.4 / 57.0
+     - 53.6 / 53.7
+     - 3.97 / 3.47
    * - ff_cold_slowrc
      - 1.2022
-     - 1.2038
-     - 42.3
-     - 632 kHz
-     - 54.6 / 52.6
-     - 47.5 / 45.3
+     - 1.2040
+     - 56.4
+     - 502 kHz
+     - 57.5 / 62.2
+     - 60.1 / 61.9
+     - 0.33 / 0.43
    * - ss_hot_lowbias
      - 1.2007
-     - 1.2027
-     - 39.0
-     - 502 kHz
-     - 49.1 / 48.1
-     - 40.2 / 39.3
+     - 1.2028
+     - 47.3
+     - 355 kHz
+     - 54.1 / 57.6
+     - 58.4 / 57.6
+     - 0.62 / 3.19
    * - ff_hot_lowbias
      - 1.1984
-     - 1.2001
-     - 41.6
-     - 502 kHz
-     - 49.9 / 48.3
-     - 41.1 / 39.4
+     - 1.2002
+     - 50.4
+     - 399 kHz
+     - 57.2 / 61.2
+     - 59.8 / 58.0
+     - 0.72 / 3.74
    * - ss_cold_highbias
      - 1.2072
-     - 1.2097
-     - 39.4
-     - 796 kHz
-     - 52.9 / 52.2
-     - 47.2 / 46.7
+     - 1.2100
+     - 52.8
+     - 632 kHz
+     - 55.7 / 60.1
+     - 57.4 / 57.7
+     - 0.21 / 0.26
    * - ff_cold_highbias
      - 1.2038
-     - 1.2055
-     - 41.1
-     - 893 kHz
-     - 52.2 / 50.9
-     - 46.8 / 45.1
+     - 1.2057
+     - 54.8
+     - 709 kHz
+     - 52.3 / 58.2
+     - 54.6 / 56.4
+     - 0.21 / 0.25
+VOUT stays within 1.198 to 1.210 V, and every point of the dc bench is a valid state. The 30 mismatch samples at tt give 1.187 to 1.217 V (same dc record). PSRR is 47.2 to 56.4 dB, so the row holds with 7.2 dB of margin at its worst corner, ss_hot_fastrc. phase_margin holds 52.3 degrees or more and phase_margin_noload 53.6 degrees or more, and VOUT settles within 4.4 us of every kick. The stretch figure psrr_10meg_db is 20.6 to 33.4 dB against 46 dB, because COUT alone holds VOUT there.
 
-VOUT stays within 1.198 to 1.210 V, phase_margin holds 47.6 degrees or more and phase_margin_noload 39.3 degrees or more, and every point of the dc bench is a valid state. The 30 mismatch samples at tt give 1.187 to 1.217 V (same dc record). PSRR misses the 40 dB row at ss_hot_fastrc, ss_hot_lowbias and ss_cold_highbias, by at most 1.2 dB, and the row stays pending with 38.8 dB. The stretch figure psrr_10meg_db is 21.0 to 35.5 dB against 46 dB, because COUT alone holds VOUT there.
+VDRV reaches at most 3.554 V over the dc bench (ss_hot_lowbias), at VIN = 1.9 V just above the knee, so it stays below 3.6 V. The 80 uA bleeder covers the pass device's leakage at 125 C, since VOUT stays at or below 1.2051 V at every point of the hot corners, and it holds the margin at 0 mA. Each bench prints temp_c, the temperature of its last analysis, which is the corner's at every corner.
 
-The 80 uA bleeder covers the pass device's leakage at 125 C, since VOUT stays at or below 1.205 V at 0 mA at the hot corners, and it holds the margin at 0 mA. The outer loop crosses at 135 to 349 kHz, and the inner loop's margin is 52 to 63 degrees at 10 mA. Each bench prints temp_c, the temperature of its last analysis, which is the corner's at every corner. The outer loop's margin is the lower one at light load.
+Gain margins and crossover (loop record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm outer, least (dB) 1.5 / 3.6 V
+     - gm inner, least (dB) 1.5 / 3.6 V
+     - outer crossover at 10 mA (kHz)
+   * - tt
+     - 15.8 / 14.0
+     - 9.6 / 10.5
+     - 108
+   * - ss_cold
+     - 17.2 / 14.6
+     - 10.2 / 11.6
+     - 91
+   * - ss_hot_fastrc
+     - 15.0 / 13.8
+     - 10.0 / 9.9
+     - 109
+   * - ff_hot
+     - 14.5 / 13.3
+     - 8.9 / 9.1
+     - 116
+   * - ff_cold_slowrc
+     - 17.1 / 14.4
+     - 9.1 / 10.8
+     - 97
+   * - ss_hot_lowbias
+     - 15.5 / 13.8
+     - 9.5 / 9.5
+     - 77
+   * - ff_hot_lowbias
+     - 15.8 / 14.1
+     - 9.7 / 10.2
+     - 66
+   * - ss_cold_highbias
+     - 15.9 / 13.9
+     - 9.4 / 10.6
+     - 157
+   * - ff_cold_highbias
+     - 15.6 / 13.7
+     - 8.2 / 9.8
+     - 167
+The inner loop has 8.2 dB or more of gain margin and the outer loop 13.3 dB or more. The inner loop's least gain margin lies at 3 to 10 mA (0.3 mA at ss_hot_lowbias and VIN = 3.6 V), and the outer loop's at 0 mA.
 
 Operating points at 10 mA and VIN = 1.5 V (psrr record):
 
@@ -147,42 +247,126 @@ Operating points at 10 mA and VIN = 1.5 V (psrr record):
    :header-rows: 1
 
    * - Corner
+     - VINT (V)
      - VG (V)
      - VDRV (V)
      - VPG (V)
      - VDRV - VPG (V)
      - VBN (V)
      - VO (V)
-   * - ss_cold_highbias
-     - 2.439
-     - 2.516
-     - 2.005
-     - 0.511
-     - 2.040
-     - 1.195
+   * - tt
+     - 1.399
+     - 2.341
+     - 2.521
+     - 1.895
+     - 0.625
+     - 1.944
+     - 1.189
    * - ss_cold
+     - 1.399
      - 2.439
-     - 2.542
+     - 2.541
      - 2.002
-     - 0.540
+     - 0.539
      - 2.038
      - 1.192
    * - ss_hot_fastrc
+     - 1.399
      - 2.377
-     - 2.511
+     - 2.509
      - 1.905
-     - 0.607
+     - 0.604
      - 1.923
      - 1.186
    * - ff_hot
+     - 1.399
      - 2.227
-     - 2.503
+     - 2.500
      - 1.756
-     - 0.746
+     - 0.744
      - 1.820
      - 1.185
+   * - ff_cold_slowrc
+     - 1.399
+     - 2.287
+     - 2.528
+     - 1.856
+     - 0.671
+     - 1.936
+     - 1.190
+   * - ss_hot_lowbias
+     - 1.399
+     - 2.377
+     - 2.536
+     - 1.902
+     - 0.634
+     - 1.921
+     - 1.184
+   * - ff_hot_lowbias
+     - 1.399
+     - 2.227
+     - 2.528
+     - 1.755
+     - 0.773
+     - 1.818
+     - 1.183
+   * - ss_cold_highbias
+     - 1.399
+     - 2.439
+     - 2.515
+     - 2.005
+     - 0.510
+     - 2.040
+     - 1.195
+   * - ff_cold_highbias
+     - 1.399
+     - 2.287
+     - 2.501
+     - 1.858
+     - 0.643
+     - 1.937
+     - 1.192
+VINT sits 0.1 V below VIN at every corner, as the VSW replica sets it. The pull-up keeps 0.51 V or more from VDRV, and VDRV is 2.50 to 2.54 V.
 
-VINT sits 0.1 V below VIN at every corner, as the VSW replica sets it. The pull-up keeps 0.51 V or more from VDRV, and the sensors' gate 0.48 V or more.
+The drive rail from VINT
+------------------------
+
+Until this change VDRV was VIN + VSWD, with 30 % of VIN's ripple left on VSWD by its regulator, and PSRR was 38.8 to 42.3 dB. VDRV's ripple reached the sensors' reference and the bias sources, and it was the limit (design review, finding 30). Fed from VINT, VDRV carries only what MN_CASC lets through. Together with the doubled capacitance at the amplifier's output, the least PSRR rose from 38.8 to 42.3 dB (the psrr record of commit b3be635) to 47.2 to 56.4 dB, by 8.3 to 14.1 dB at each corner, and phase_margin at VIN = 1.5 V from 49.0 to 54.6 degrees to 52.3 to 60.3 degrees. At VIN = 3.6 V the pump idles, and VDRV falls from 3.6 V to the keeper's level, which cost the outer loop its margin at light load until CA was doubled (section Circuit).
+
+MN_CASC's VDS
+-------------
+
+With VDRV fed from VINT, the VSW replica's accuracy now sets the PSRR row, because a smaller VDS takes MN_CASC toward triode and passes more of VIN onto VINT. ``benches/ldo_psrr_split.py ss_hot_fastrc --vds`` runs the psrr bench with the replica's VDS target moved (runs/ldo_core/psrr_vds_ss_hot_fastrc.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDS target (mV)
+     - VIN - VINT (mV)
+     - psrr_min_db
+   * - 100
+     - 101.4
+     - 47.2
+   * - 85
+     - 86.4
+     - 45.3
+   * - 75
+     - 76.3
+     - 43.9
+   * - 60
+     - 61.2
+     - 41.9
+   * - 50
+     - 51.0
+     - 40.6
+   * - 40
+     - 40.9
+     - 39.3
+   * - 30
+     - 30.7
+     - 38.3
+
+VIN - VINT lies 1.4 mV above the target because the VDRV pump's load, drawn twice from VINT, flows through MN_CASC but not through the replica. The row holds down to about 45 mV of VDS at the worst corner, so the VSW regulator may lose up to about 55 mV of its 100 mV target, by replica mismatch, offset or load, before the PSRR row fails. The pump issue's VSW regulator is sized to that.
 
 PSRR split
 ----------
@@ -197,55 +381,98 @@ PSRR split
      - VBST free of ripple
      - Pass gate frozen
      - RF shorted
+     - RF shorted, least at
    * - tt
-     - 40.6
-     - 40.7
-     - 29.4
-     - 40.3
+     - 52.4
+     - 52.5
+     - 29.3
+     - 44.6
+     - 112 kHz
    * - ss_cold
-     - 40.3
-     - 40.3
-     - 30.5
-     - 40.0
+     - 54.0
+     - 54.0
+     - 30.4
+     - 43.4
+     - 89 kHz
    * - ss_hot_fastrc
-     - 38.8
-     - 38.8
-     - 26.3
-     - 38.3
+     - 47.2
+     - 47.2
+     - 26.0
+     - 41.3
+     - 126 kHz
    * - ff_hot
-     - 40.3
-     - 40.3
-     - 27.0
-     - 39.8
-   * - ff_cold_slowrc
-     - 42.3
-     - 42.4
-     - 31.1
-     - 42.0
-   * - ss_hot_lowbias
-     - 39.0
-     - 39.0
+     - 49.0
+     - 49.0
      - 26.6
-     - 38.5
+     - 44.1
+     - 141 kHz
+   * - ff_cold_slowrc
+     - 56.4
+     - 56.4
+     - 30.9
+     - 46.8
+     - 89 kHz
+   * - ss_hot_lowbias
+     - 47.3
+     - 47.3
+     - 26.2
+     - 40.3
+     - 112 kHz
    * - ff_hot_lowbias
-     - 41.6
-     - 41.6
-     - 27.2
-     - 41.0
+     - 50.4
+     - 50.5
+     - 26.8
+     - 43.4
+     - 89 kHz
    * - ss_cold_highbias
-     - 39.4
-     - 39.4
-     - 30.2
-     - 39.2
+     - 52.8
+     - 52.8
+     - 30.1
+     - 44.4
+     - 126 kHz
    * - ff_cold_highbias
-     - 41.1
-     - 41.1
+     - 54.8
+     - 54.9
      - 30.8
-     - 40.8
+     - 47.9
+     - 126 kHz
 
-VBST's ripple costs nothing measurable, because the 2 x 3 pF pump and CF keep it off VG above a few kHz. Freezing the pass gate costs 9 to 14 dB and moves the least to a few hundred Hz, where VG still follows VIN through the filter, so the loop's hold on the gate carries the rejection at low frequency. RF shorted costs 0.2 to 0.6 dB.
+VBST's ripple costs nothing measurable, because the 2 x 3 pF pump and CF keep it off VG above a few kHz. Freezing the pass gate costs 21.1 to 25.5 dB and moves the least to 112 Hz to 2.8 kHz, where VG still follows VIN through the filter, so the loop's hold on the gate carries the rejection. RF shorted costs 4.9 to 10.6 dB, and the least moves from 355 to 709 kHz down to 89 to 141 kHz, where the filter now matters more than VDRV's ripple.
 
 While the core was being sized, dc runs at tt with VDRV free of ripple gave 65 dB at 1 MHz where the core gave 30 dB, so VDRV's ripple was the limit. Its largest path was VO: holding VO at ac ground gained 7 to 14 dB. The diode stack's current sources, the follower's bias and the NMOS sensor's drain each carried VDRV's ripple into the sensors' reference or into Z. Those runs were made on working copies of the netlist and are not committed. The steps that the committed design keeps are the self-cascoded NMOS sensor, the 19 pF on VO, the bias of the VO follower from the diode stack and a filtered gate, and 10 pF on the two filter capacitors to VDRV.
+
+Rest transients
+---------------
+
+Two loop breaks do not prove the core stable (design review, finding 34), so the loop bench also kicks the load. With the intact core the latest of the three kicks settles within 0.21 to 4.37 us at every corner and both VIN ends (loop record). The slowest cases, at the hot corners at 10 mA, and at 0 mA with VIN = 3.6 V, are a slow return through about 1 mV after the dip, not a lasting ringing.
+
+The planted case ``tests/faults/open_z_cap.patch`` leaves CZ, the 3 pF on Z, out of the schematic. The two loop breaks then read 65.7 to 73.3 degrees of phase_margin and 70.4 to 76.1 degrees at 0 mA, better than the intact core, and no inner-loop gain margin exists below 1 GHz. Yet VOUT never settles after the kick within the 20 us run at any corner, so rest_settled is 0 at all 18 points (runs/ldo_core/loop_open_z_cap.txt). signoff's faults check runs this case and counts it caught by rest_settled on the schematic.
+
+``benches/ldo_rest_check.py`` compares the ringing after the kick with the loop bench at one operating point. It reads the ringing's frequency from the spacing of successive extremes and its damping from their decrement, converts the damping into the phase margin of a two-pole loop, and prints both loops' crossovers and margins beside it (runs/ldo_core/rest_check_ss_hot_lowbias_*.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_hot_lowbias, VIN 1.5 V
+     - Ringing
+     - Damping
+     - Margin from damping
+     - Inner loop
+     - Outer loop
+   * - 0 mA
+     - 282 kHz
+     - 0.52
+     - 53.7 degrees
+     - 388 kHz, 58.4 degrees
+     - 73 kHz, 60.8 degrees
+   * - 0.1 mA
+     - 327 kHz
+     - 0.65
+     - 62.3 degrees
+     - 666 kHz, 63.0 degrees
+     - 73 kHz, 65.8 degrees
+
+At light load the ringing belongs to the inner loop, whose margin it gives within 5 degrees. The ringing frequency lies at 0.5 to 0.73 of the inner loop's crossover, because only two extremes stand above the floor at this damping and the outer loop's slow tail shifts the second. The unit test ``tests/test_ldo_rest_check.py`` repeats the 0 mA point and needs the two margins within 6 degrees and the frequencies within a factor of 1.5. A damping off by a factor of 2 would move the margin by 25 degrees or more and fail it. A frequency off by a factor of 2 downward would fail it, while one off by a factor of 2 upward would pass.
 
 Comparison with the stage-1 model
 ---------------------------------
@@ -262,21 +489,48 @@ At one point each, with the tolerances that the model's record uses for the prob
      - Within
    * - PSRR, ss_hot_lowbias, 10 mA
      - 51.8 dB
-     - 39.0 dB
-     - 12.8 dB
+     - 47.3 dB
+     - 4.5 dB
      - no, a miss
    * - Phase margin, ff_cold_highbias, 0.1 mA, VIN = 1.5 V
      - 45.7 degrees
-     - 52.7 degrees (outer loop)
-     - 7.0 degrees
-     - yes
+     - 64.0 degrees (inner loop, the lower)
+     - 18.3 degrees
+     - no, a miss
 
-The model's drive-rail path reaches VOUT only through the pull-up and the sensor mirror's output conductance, and it holds the sensors' reference ideal. On the schematic VDRV's ripple reaches the reference, which the model lacks, and the schematic's sizing differs from the hand-sized start that the model evaluates. The pending row ``ankpsr:model_vs_ac`` keeps the miss.
+The model still feeds VDRV from VIN + VSWD, holds the sensors' reference ideal, and evaluates the hand-sized start, while the schematic charges VDRV from VINT and has twice the amplifier's output capacitance. The pending row ``ankpsr:model_vs_ac`` keeps both misses.
 
 The filter fault
 ----------------
 
-With RF shorted the least PSRR moves by 0.2 to 0.6 dB (the psrr split records), as the stage-1 model predicted for the light 2 x 3 pF pump. The fault is planted as ``tests/faults/short_filter_resistor.patch`` and declared in signoff/ldo_cascode.toml with fails = "spec:psrr". Since the row already misses without the fault, signoff's faults check counts it as unable to catch anything, and it is listed as pending. Even with the row met, a short that costs 0.6 dB could not take a design with margin below 40 dB. The design is not weakened to make it bite.
+With RF shorted the least PSRR falls to 40.3 to 47.9 dB (the psrr split records), 4.9 to 10.6 dB below the intact core, and stays above 40 dB at every corner, by 0.3 dB at ss_hot_lowbias. The fault is planted as ``tests/faults/short_filter_resistor.patch`` and declared in signoff/ldo_cascode.toml with fails = "spec:psrr". signoff's faults check ran the same case and found the row still met on the schematic (40.30 dB at ss_hot_lowbias), so the fault is not caught and is listed as pending. Its message says that spec:psrr fails without the fault too, because the row itself has no layout yet. The design is not weakened to make it bite.
+
+The fault draw
+--------------
+
+A draw of 16 device faults in ``ldo_cascode`` (seed 20261224, each device line equally likely, then one of open, short, half width or value, or double length) was run on the dc, psrr and loop benches of the core before this change, at tt. 8 were caught at tt, and 3 more by the loop bench at ff_hot. Of the five that no bench saw, XCZ open is now the planted case open_z_cap and is caught by rest_settled. The other four stand in signoff/pending as cases of our own, each with the bench that would see it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - What it did
+     - Bench that would see it
+   * - XPT, the amplifier's tail, at half width
+     - the outer loop's crossover fell from 222 to 147 kHz, and no row moved
+     - none yet; no row bounds the outer loop's crossover
+   * - XCM, COUT's MOS part, at double length
+     - COUT passed 200 pF
+     - the cap bench (row cout)
+   * - XCPT, the filter capacitor of the tail's gate, at half value
+     - no figure moved by more than 0.02 dB
+     - none known; the noise bench is the likeliest
+   * - XRSF, the filter resistor of the sensors' bias, open
+     - no row moved
+     - the start-up bench
+
+These were not rerun on the present core.
 
 The isolbox
 -----------

@@ -1,6 +1,6 @@
 ** written by xschem from xschem/ldo_cascode.sch by make netlist
-.subckt ldo_cascode VIN VSS VOUT VSENSE VREF IBIAS VBST VSW VDRV
-*.PININFO VIN:B VSS:B VOUT:O VSENSE:I VREF:I IBIAS:I VBST:I VSW:I VDRV:B
+.subckt ldo_cascode VIN VSS VOUT VSENSE VREF IBIAS VBST VSW VDRV VINT
+*.PININFO VIN:B VSS:B VOUT:O VSENSE:I VREF:I IBIAS:I VBST:I VSW:I VDRV:B VINT:B
 X1 VIN VBST VG VINT VSS cascode_filter
 XMP VINT VPG VOUT VOUT sg13_hv_nmos w=500u l=0.45u ng=50 m=20
 XNB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=16u ng=1 m=1
@@ -14,7 +14,7 @@ XP1 VA VFB TAIL TAIL sg13_hv_pmos w=8u l=4u ng=1 m=1
 XP2 AD VREF TAIL TAIL sg13_hv_pmos w=8u l=4u ng=1 m=1
 XN1 AD AD VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
 XN2 VA AD VSS VSS sg13_hv_nmos w=10u l=4u ng=1 m=1
-XCA VA VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
+XCA VA VSS cap_cmim w=57.7e-6 l=57.7e-6 m=2
 XFO VSS VA VO VO sg13_hv_pmos w=10u l=1u ng=1 m=1
 XCPT PTD VDRV cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XRFB PTD PTF VSS rhigh w=0.5e-6 l=309e-6 m=1 b=0

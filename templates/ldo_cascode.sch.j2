@@ -72,6 +72,7 @@ C {ipin.sym} -500 -1300 0 0 {name=p6 lab=IBIAS}
 C {ipin.sym} -500 -1240 0 0 {name=p7 lab=VBST}
 C {ipin.sym} -500 -1180 0 0 {name=p8 lab=VSW}
 C {iopin.sym} -500 -1120 0 1 {name=p9 lab=VDRV}
+C {iopin.sym} -500 -1060 0 1 {name=p10 lab=VINT}
 {# FRONT END #}
 {{ heading("front end", 0, -1800) }}
 C {cascode_filter.sym} 200 -1600 0 0 {name=X1}

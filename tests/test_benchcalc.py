@@ -151,3 +151,118 @@ def test_rc_rejection_from_ngspice_raw(tmp_path):
     # 1 kHz corner: 10 log(1 + 10^2) at ten times the corner
     assert rejection == pytest.approx(10 * math.log10(101), abs=0.05)
     assert abs(cmath.phase(b.value_at(freqs, transfer, 1e3))) == pytest.approx(math.pi / 4, abs=0.01)
+
+
+# GAIN MARGIN AGAINST A HAND CALCULATION
+def three_pole(freq, gain=4.0, pole=1e5):
+    return gain / (1 + 1j * freq / pole) ** 3
+
+
+def test_gain_margin_of_three_poles():
+    # each pole lags 60 degrees at sqrt(3) times the pole, where |T| = gain / 8
+    freqs = [1e3 * 10 ** (k / 40) for k in range(200)]
+    margins = b.gain_margins(freqs, [three_pole(f) for f in freqs])
+    assert len(margins) == 1
+    freq, margin = margins[0]
+    assert freq == pytest.approx(math.sqrt(3) * 1e5, rel=0.01)
+    assert margin == pytest.approx(20 * math.log10(8 / 4.0), abs=0.05)
+
+
+def test_crossing_above_unity_is_left_out():
+    # the phase passes -180 where |T| is 5, below the crossover: conditionally stable, no margin there
+    freqs = [1e3, 2e3, 1e5, 2e5]
+    gain = [-5 + 1j, -5 - 1j, -0.5 - 0.1j, -0.5 + 0.1j]
+    margins = b.gain_margins(freqs, gain)
+    assert len(margins) == 1
+    assert margins[0][1] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_crossing_just_below_unity_has_a_margin():
+    assert len(b.gain_margins([1e3, 2e3], [-0.999 + 0.01j, -0.999 - 0.01j])) == 1
+    assert b.gain_margins([1e3, 2e3], [-1.001 + 0.01j, -1.001 - 0.01j]) == []
+
+
+def test_least_gain_margin_in_both_orders():
+    freqs = [1e3, 2e3, 3e3, 4e3]
+    first = [-0.5 + 0.1j, -0.5 - 0.1j, -0.25 - 0.1j, -0.25 + 0.1j]
+    for gain in (first, first[::-1]):
+        margins = b.gain_margins(freqs, gain)
+        assert min(margin for _, margin in margins) == pytest.approx(20 * math.log10(2), abs=0.3)
+        assert max(margin for _, margin in margins) == pytest.approx(20 * math.log10(4), abs=0.3)
+
+
+def test_phase_that_never_reaches_minus_180_has_no_margin():
+    freqs = [1e3 * 10 ** (k / 40) for k in range(200)]
+    assert b.gain_margins(freqs, [two_pole(f) for f in freqs]) == []
+
+
+@pytest.mark.parametrize("freqs, gain", [([1e3], [-0.5]), ([1e3, 2e3], [-0.5]),
+                                         ([1e3, 2e3], [-0.5 + 0.1j, complex(float("nan"), 0)])])
+def test_garbled_loop_gain_fails(freqs, gain):
+    with pytest.raises(BenchError):
+        b.gain_margins(freqs, gain)
+
+
+# SETTLING AND RINGING AGAINST A HAND CALCULATION
+def decay(start=1e-6, amplitude=5e-3, tau=1e-6, end=21e-6, step=1e-9):
+    times = [k * step for k in range(int(round(end / step)) + 1)]
+    values = [1.2 - (amplitude * math.exp(-(t - start) / tau) if t >= start else 0.0) for t in times]
+    return times, values
+
+
+def test_settling_of_an_exponential():
+    # 5 mV decaying with 1 us falls inside 1 mV after 1 us * ln 5
+    times, values = decay()
+    assert b.settling_time(times, values, 1e-6, 1e-3) == pytest.approx(math.log(5) * 1e-6, abs=2e-9)
+
+
+def test_one_point_just_past_the_band_counts():
+    times = [0.0, 1e-6, 5e-6, 10e-6, 20e-6]
+    assert b.settling_time(times, [1.2, 1.2, 1.2 + 1.001e-3, 1.2, 1.2], 1e-6, 1e-3) == pytest.approx(4e-6)
+    assert b.settling_time(times, [1.2, 1.2, 1.2 + 0.999e-3, 1.2, 1.2], 1e-6, 1e-3) == 0.0
+
+
+def test_deviation_before_the_start_is_left_out():
+    times = [0.0, 1e-6, 5e-6, 20e-6]
+    assert b.settling_time(times, [1.0, 1.2, 1.2, 1.2], 1e-6, 1e-3) == 0.0
+
+
+@pytest.mark.parametrize("times, values, start", [
+    ([0.0], [1.2], 0.0),
+    ([0.0, 1e-6], [1.2], 0.0),
+    ([0.0, 1e-6, 1e-6], [1.2, 1.2, 1.2], 0.0),
+    ([0.0, 1e-6], [1.2, float("nan")], 0.0),
+    ([0.0, 1e-6], [1.2, 1.2], 2e-6),
+])
+def test_garbled_transient_fails(times, values, start):
+    with pytest.raises(BenchError):
+        b.settling_time(times, values, start, 1e-3)
+
+
+def damped(damping, freq=1e5, start=1e-6, end=100e-6, step=2e-9):
+    natural = 2 * math.pi * freq / math.sqrt(1 - damping ** 2)
+    times = [k * step for k in range(int(round(end / step)) + 1)]
+    values = [1.2 + (5e-3 * math.exp(-damping * natural * (t - start)) * math.sin(2 * math.pi * freq * (t - start))
+                     if t >= start else 0.0) for t in times]
+    return times, values
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.37, 0.6])
+def test_ringing_of_a_damped_pair(damping):
+    freq, found = b.ringing(*damped(damping), 1e-6)
+    assert freq == pytest.approx(1e5, rel=0.01)
+    assert found == pytest.approx(damping, rel=0.02)
+
+
+def test_margin_of_damping():
+    # PM = atan(2 z / sqrt(sqrt(1 + 4 z^4) - 2 z^2)), 40.3 degrees at z = 0.37 and 65.2 at z = 0.7
+    assert b.margin_of_damping(0.37) == pytest.approx(40.27, abs=0.01)
+    assert b.margin_of_damping(0.7) == pytest.approx(65.16, abs=0.01)
+    for damping in (0.0, 1.0, -0.3):
+        with pytest.raises(BenchError):
+            b.margin_of_damping(damping)
+
+
+def test_exponential_has_no_ringing():
+    with pytest.raises(BenchError, match="two extremes"):
+        b.ringing(*decay(), 1e-6)

@@ -11,7 +11,7 @@ SPEC.loader.exec_module(ldo_bench)
 
 CELLS = "tests/cases/ldo_bench_cells.spice"
 
-GOOD = {"vout": 1.2, "vbst": 2.34, "vdrv": 2.44, "xdut.vg": 2.34, "xdut.vint": 1.4, "xdut.vpg": 1.89}
+GOOD = {"vout": 1.2, "vbst": 2.34, "vdrv": 2.44, "xdut.vg": 2.34, "vint": 1.4, "xdut.vpg": 1.89}
 
 
 # INNER-LOOP SPLIT
@@ -51,7 +51,7 @@ def test_good_state_has_margin():
     ("vout", 0.999), ("vout", 1.401),
     ("xdut.vg", 2.34 - 0.0201),
     ("xdut.vpg", 2.44 - 0.0499),
-    ("xdut.vint", 2.34 - 0.2999),
+    ("vint", 2.34 - 0.2999),
 ])
 def test_just_past_each_limit_fails(node, value):
     state = dict(GOOD, **{node: value})
@@ -61,7 +61,7 @@ def test_just_past_each_limit_fails(node, value):
 
 
 @pytest.mark.parametrize("node, value", [
-    ("vout", 1.001), ("vout", 1.399), ("xdut.vg", 2.34 - 0.0199), ("xdut.vint", 2.34 - 0.3001),
+    ("vout", 1.001), ("vout", 1.399), ("xdut.vg", 2.34 - 0.0199), ("vint", 2.34 - 0.3001),
 ])
 def test_just_inside_each_limit_passes(node, value):
     assert ldo_bench.state_margin(dict(GOOD, **{node: value})) > 0
@@ -117,3 +117,43 @@ def test_last_analysis_temperature():
 def test_log_without_analysis_fails():
     with pytest.raises(BenchError):
         ldo_bench.analysis_temp("no analysis here\n")
+
+
+# LOOP MARGINS
+def loop_data(gain):
+    return {"frequency": [complex(f) for f in (1e3, 2e3, 3e3, 4e3, 5e3, 6e3)],
+            "v(vsense)": [1.0] * 6, "v(vout)": [-value for value in gain]}
+
+
+def test_least_gain_margin_of_a_loop_in_both_orders():
+    # crossings of the negative real axis at |T| = 0.5 and 0.25, and one downward crossing of unity
+    first = [2.0, 0.9j, -0.5 + 0.1j, -0.5 - 0.1j, -0.25 - 0.1j, -0.25 + 0.1j]
+    for gain in (first, first[:2] + first[2:][::-1]):
+        _, _, margin = ldo_bench.loop_margins(loop_data(gain), "v(vsense)")
+        assert margin == pytest.approx(6.02, abs=0.3)
+
+
+def test_loop_without_gain_margin_gives_none():
+    _, phase, margin = ldo_bench.loop_margins(loop_data([2.0, 0.9j, 0.5j, 0.3j, 0.2j, 0.1j]), "v(vsense)")
+    assert margin is None
+    assert phase > 80
+
+
+def test_loop_without_its_injection_fails():
+    with pytest.raises(KeyError):
+        ldo_bench.loop_margins(loop_data([2.0, 0.5, 0.2, 0.1, 0.05, 0.01]), "v(xdut.vos)")
+
+
+# REST TRANSIENT
+@pytest.mark.parametrize("settling, settled", [
+    ([2e-6, 9.99e-6, 0.1e-6], 1), ([2e-6, 10.01e-6, 0.1e-6], 0),
+    ([10.01e-6, 2e-6, 0.1e-6], 0), ([0.1e-6, 2e-6, 10.01e-6], 0), ([ldo_bench.REST_SETTLE], 1),
+])
+def test_rest_settled_is_the_latest_kick(settling, settled):
+    assert ldo_bench.rest_settled(settling) == settled
+
+
+def test_no_rest_transient_fails():
+    with pytest.raises(BenchError):
+        ldo_bench.rest_settled([])
+

@@ -40,3 +40,27 @@ def test_no_vbst_pump_fails():
 def test_unknown_corner_fails(capsys):
     assert split.main(["nocorner"]) == 1
     assert "nocorner" in capsys.readouterr().err
+
+
+# VDS TARGET OF THE VSW REPLICA
+def test_vds_target_replaces_the_replica_source():
+    supplies = "Vin vin 0 dc {vdd}\nVrs vin vrs dc 0.1\nEbst bsrc vin vsw 0 1\n"
+    assert "Vrs vin vrs dc 0.075\n" in split.with_vds(supplies, 0.075)
+    assert "dc 0.1\n" not in split.with_vds(supplies, 0.075)
+
+
+@pytest.mark.parametrize("vds", [0.0, 0.5, -0.1])
+def test_vds_target_outside_its_range_fails(vds):
+    with pytest.raises(BenchError, match="outside"):
+        split.with_vds("Vrs vin vrs dc 0.1\n", vds)
+
+
+@pytest.mark.parametrize("supplies", ["Vin vin 0 dc {vdd}\n", "Vrs vin vrs dc 0.1\nVrs vin vrs dc 0.1\n"])
+def test_no_single_replica_source_fails(supplies):
+    with pytest.raises(BenchError, match="Vrs"):
+        split.with_vds(supplies, 0.085)
+
+
+def test_garbled_vds_list_fails(capsys):
+    assert split.main(["tt", "--vds", "0.1,x"]) == 1
+    assert "error" in capsys.readouterr().err

@@ -112,7 +112,7 @@ def test_ldo_render_nominal(tmp_path):
 
     pins = [(symbol, attributes["lab"]) for symbol, attributes in devices.values()
             if symbol in ("ipin.sym", "opin.sym", "iopin.sym")]
-    assert [lab for _, lab in pins] == ["VIN", "VSS", "VOUT", "VSENSE", "VREF", "IBIAS", "VBST", "VSW", "VDRV"]
+    assert [lab for _, lab in pins] == ["VIN", "VSS", "VOUT", "VSENSE", "VREF", "IBIAS", "VBST", "VSW", "VDRV", "VINT"]
     assert ("opin.sym", "VOUT") in pins and ("ipin.sym", "VSW") in pins
 
 
@@ -235,7 +235,7 @@ def test_xschem_netlist_of_ldo_cascode(tmp_path, monkeypatch):
     sch = build_tree(tmp_path, CASES / "schematic_ldo_nominal.toml", monkeypatch, "ldo_cascode")
     text = netlist(sch, Path("build/netlist/ldo_cascode.spice"))
     lines = spice_lines(text)
-    assert lines[0] == ".subckt ldo_cascode VIN VSS VOUT VSENSE VREF IBIAS VBST VSW VDRV"
+    assert lines[0] == ".subckt ldo_cascode VIN VSS VOUT VSENSE VREF IBIAS VBST VSW VDRV VINT"
     assert lines[1] == "X1 VIN VBST VG VINT VSS cascode_filter"
     assert "XSNC SND VBN SNM VOUT sg13_hv_nmos w=160u l=0.45u ng=1 m=1" in lines
     assert "XRPF PD PG VSS rhigh w=0.5e-6 l=309e-6 m=1 b=0" in lines

@@ -14,6 +14,7 @@ C {ipin.sym} -500 -1300 0 0 {name=p6 lab=IBIAS}
 C {ipin.sym} -500 -1240 0 0 {name=p7 lab=VBST}
 C {ipin.sym} -500 -1180 0 0 {name=p8 lab=VSW}
 C {iopin.sym} -500 -1120 0 1 {name=p9 lab=VDRV}
+C {iopin.sym} -500 -1060 0 1 {name=p10 lab=VINT}
 T {front end} 0 -1800 0 0 0.4 0.4 {layer=8}
 C {cascode_filter.sym} 200 -1600 0 0 {name=X1}
 N 100 -1620 60 -1620 {lab=VIN}
@@ -124,7 +125,7 @@ C {lab_pin.sym} 4020 -1650 0 1 {name=l_N2_d lab=VA}
 N 4020 -1570 4020 -1550 {lab=VSS}
 C {lab_pin.sym} 4020 -1550 0 1 {name=l_N2_s lab=VSS}
 N 4020 -1600 4020 -1570 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 4260 -1600 0 0 {name=CA model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4260 -1600 0 0 {name=CA model=cap_cmim w=57.7e-6 l=57.7e-6 m=2 spiceprefix=X}
 N 4260 -1630 4260 -1650 {lab=VA}
 C {lab_pin.sym} 4260 -1650 0 1 {name=l_CA_p lab=VA}
 N 4260 -1570 4260 -1550 {lab=VSS}
