@@ -152,16 +152,11 @@ def worst_margin(crossings):
     return min(crossings, key=lambda item: item[1])
 
 
-def gain_margins(freqs, loop_gain):
-    """(Hz, gain margin in dB) wherever T crosses the negative real axis with |T| below one.
-
-    A crossing where |T| is still above one lies below the loop's crossover and makes the loop
-    conditionally stable, not unstable, so it is left out. A loop whose phase never reaches -180
-    degrees there has no gain margin in the sweep, and the list is empty.
-    """
+def _negative_axis_crossings(freqs, loop_gain):
+    """(Hz, T) wherever T crosses the negative real axis, interpolated between the points either side."""
     if len(freqs) != len(loop_gain) or len(freqs) < 2:
         raise BenchError("a loop gain needs two or more points")
-    margins = []
+    crossings = []
     for index in range(1, len(freqs)):
         before, after = loop_gain[index - 1], loop_gain[index]
         if not all(math.isfinite(part) for part in (before.real, before.imag, after.real, after.imag)):
@@ -171,9 +166,30 @@ def gain_margins(freqs, loop_gain):
         share = before.imag / (before.imag - after.imag)
         freq = freqs[index - 1] * (freqs[index] / freqs[index - 1]) ** share
         crossing = before + share * (after - before)
-        if crossing.real < 0 and abs(crossing) < 1.0:
-            margins.append((freq, -db(crossing)))
-    return margins
+        if crossing.real < 0:
+            crossings.append((freq, crossing))
+    return crossings
+
+
+def gain_margins(freqs, loop_gain):
+    """(Hz, gain margin in dB) wherever T crosses the negative real axis with |T| below one.
+
+    A crossing where |T| is still above one lies below the loop's crossover and makes the loop
+    conditionally stable, not unstable, so it is left out. A loop whose phase never reaches -180
+    degrees there has no gain margin in the sweep, and the list is empty.
+    """
+    return [(freq, -db(crossing)) for freq, crossing in _negative_axis_crossings(freqs, loop_gain)
+            if abs(crossing) < 1.0]
+
+
+def gain_reduction_margins(freqs, loop_gain):
+    """(Hz, dB) wherever T crosses the negative real axis with |T| above one: how far the loop's gain
+    may fall before that crossing reaches unity and the conditionally stable loop oscillates.
+
+    A loop whose phase never reaches -180 degrees while |T| is above one has none, and the list is empty.
+    """
+    return [(freq, db(crossing)) for freq, crossing in _negative_axis_crossings(freqs, loop_gain)
+            if abs(crossing) > 1.0]
 
 
 # TRANSIENTS
@@ -199,12 +215,10 @@ def settling_time(times, values, start, band):
     return last - start
 
 
-def ringing(times, values, start, floor=0.01):
-    """(Hz, damping ratio) of the ringing about the final value after start.
+def _extremes(times, values, start):
+    """(time, deviation) of the largest deviation from the final value in each half cycle after start.
 
-    The deviation from the final value is cut into half cycles where it changes sign, and each
-    half cycle gives its largest deviation. Those below floor times the first are left out. The
-    damping comes from the mean log decrement of successive extremes, half a period apart.
+    A half cycle ends where the deviation changes sign; points on the final value are left out.
     """
     _transient(times, values, start)
     final = values[-1]
@@ -218,6 +232,32 @@ def ringing(times, values, start, floor=0.01):
                 extremes[-1] = (time, deviation)
         else:
             extremes.append((time, deviation))
+    return extremes
+
+
+def swings(times, values, start, share):
+    """How many half cycles after start reach share times the largest deviation from the final value.
+
+    A settling that does not cross its final value has one; a damped pair whose successive extremes
+    fall by r has 1 + floor(ln(share) / ln(r)).
+    """
+    if not 0 < share < 1:
+        raise BenchError(f"share {share:g} is not between 0 and 1")
+    extremes = _extremes(times, values, start)
+    if not extremes:
+        raise BenchError("the transient does not leave its final value after the start")
+    largest = max(abs(deviation) for _, deviation in extremes)
+    return sum(1 for _, deviation in extremes if abs(deviation) >= share * largest)
+
+
+def ringing(times, values, start, floor=0.01):
+    """(Hz, damping ratio) of the ringing about the final value after start.
+
+    The deviation from the final value is cut into half cycles where it changes sign, and each
+    half cycle gives its largest deviation. Those below floor times the first are left out. The
+    damping comes from the mean log decrement of successive extremes, half a period apart.
+    """
+    extremes = _extremes(times, values, start)
     if extremes:
         extremes = [item for item in extremes if abs(item[1]) >= floor * abs(extremes[0][1])]
     if len(extremes) < 2:

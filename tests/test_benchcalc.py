@@ -203,6 +203,41 @@ def test_garbled_loop_gain_fails(freqs, gain):
         b.gain_margins(freqs, gain)
 
 
+def test_gain_reduction_margin_of_a_conditionally_stable_loop():
+    # the phase passes -180 where |T| is 5: the gain may fall by 20 log 5 = 14.0 dB before it oscillates
+    freqs = [1e3, 2e3, 1e5, 2e5]
+    gain = [-5 + 1j, -5 - 1j, -0.5 - 0.1j, -0.5 + 0.1j]
+    margins = b.gain_reduction_margins(freqs, gain)
+    assert len(margins) == 1
+    assert margins[0][0] == pytest.approx(math.sqrt(2) * 1e3, rel=0.01)
+    assert margins[0][1] == pytest.approx(20 * math.log10(5), abs=0.01)
+
+
+def test_gain_reduction_just_either_side_of_unity():
+    assert len(b.gain_reduction_margins([1e3, 2e3], [-1.001 + 0.01j, -1.001 - 0.01j])) == 1
+    assert b.gain_reduction_margins([1e3, 2e3], [-0.999 + 0.01j, -0.999 - 0.01j]) == []
+
+
+def test_least_gain_reduction_margin_in_both_orders():
+    freqs = [1e3, 2e3, 3e3, 4e3]
+    first = [-3 + 0.1j, -3 - 0.1j, -10 - 0.1j, -10 + 0.1j]
+    for gain in (first, first[::-1]):
+        margins = b.gain_reduction_margins(freqs, gain)
+        assert min(margin for _, margin in margins) == pytest.approx(20 * math.log10(3), abs=0.1)
+        assert max(margin for _, margin in margins) == pytest.approx(20 * math.log10(10), abs=0.1)
+
+
+def test_positive_axis_crossing_is_no_reduction_margin():
+    assert b.gain_reduction_margins([1e3, 2e3], [5 + 1j, 5 - 1j]) == []
+
+
+@pytest.mark.parametrize("freqs, gain", [([1e3], [-5]), ([1e3, 2e3], [-5]),
+                                         ([1e3, 2e3], [-5 + 0.1j, complex(0, float("inf"))])])
+def test_garbled_loop_gain_fails_the_reduction_margin(freqs, gain):
+    with pytest.raises(BenchError):
+        b.gain_reduction_margins(freqs, gain)
+
+
 # SETTLING AND RINGING AGAINST A HAND CALCULATION
 def decay(start=1e-6, amplitude=5e-3, tau=1e-6, end=21e-6, step=1e-9):
     times = [k * step for k in range(int(round(end / step)) + 1)]
@@ -266,3 +301,34 @@ def test_margin_of_damping():
 def test_exponential_has_no_ringing():
     with pytest.raises(BenchError, match="two extremes"):
         b.ringing(*decay(), 1e-6)
+
+
+# SWINGS AGAINST A HAND CALCULATION
+# Successive extremes of a damped pair fall by r = exp(-pi z / sqrt(1 - z^2)); those at or above 0.1 of
+# the first number 1 + floor(ln 0.1 / ln r): 4 at z = 0.23 (r^3 = 0.108) and 3 at z = 0.245 (r^3 = 0.092).
+@pytest.mark.parametrize("damping, count", [(0.23, 4), (0.245, 3), (0.5, 2)])
+def test_swings_of_a_damped_pair(damping, count):
+    assert b.swings(*damped(damping), 1e-6, 0.1) == count
+
+
+def test_exponential_has_one_swing():
+    assert b.swings(*decay(), 1e-6, 0.1) == 1
+
+
+def test_swing_just_past_the_share_counts_in_both_orders():
+    times = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
+    for first, second in ((-10e-3, 1.001e-3), (1.001e-3, -10e-3)):
+        assert b.swings(times, [1.2, 1.2, 1.2 + first, 1.2 + second, 1.2, 1.2], 1e-6, 0.1) == 2
+    for first, second in ((-10e-3, 0.999e-3), (0.999e-3, -10e-3)):
+        assert b.swings(times, [1.2, 1.2, 1.2 + first, 1.2 + second, 1.2, 1.2], 1e-6, 0.1) == 1
+
+
+def test_flat_transient_or_garbled_share_fails():
+    times = [0.0, 1e-6, 2e-6]
+    with pytest.raises(BenchError, match="does not leave"):
+        b.swings(times, [1.2, 1.2, 1.2], 1e-6, 0.1)
+    for share in (0.0, 1.0, float("nan")):
+        with pytest.raises(BenchError):
+            b.swings(*decay(), 1e-6, share)
+    with pytest.raises(BenchError):
+        b.swings([0.0, 1e-6], [1.2, float("nan")], 0.0, 0.1)
