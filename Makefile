@@ -166,6 +166,8 @@ core-runs: netlist
 	done
 	{ echo "# $(SIM) loop --schematic --at vdd=1.5,3.6 -j $(JOBS)"; $(SIM) loop --schematic --at vdd=1.5,3.6 -j $(JOBS); } \
 	  > $(CORE_RUNS)/loop_schematic.txt; tail -n 1 $(CORE_RUNS)/loop_schematic.txt | grep -q '^Not a sign-off'
+	{ echo "# $(SIM) psrr --schematic --at vdd=1.9,2.5,3.0,3.6 -j $(JOBS)"; $(SIM) psrr --schematic --at vdd=1.9,2.5,3.0,3.6 -j $(JOBS); } \
+	  > $(CORE_RUNS)/psrr_high_vin.txt; tail -n 1 $(CORE_RUNS)/psrr_high_vin.txt | grep -q '^Not a sign-off'
 	printf '%s\n' $(CORE_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
 	  '{ echo "# python3 benches/ldo_psrr_split.py {}"; python3 benches/ldo_psrr_split.py {}; } > $(CORE_RUNS)/psrr_split_{}.txt'
 	{ echo "# python3 benches/ldo_psrr_split.py ss_hot_fastrc --vds $(VDS_TARGETS)"; \
@@ -174,3 +176,26 @@ core-runs: netlist
 	  { echo "# python3 benches/ldo_rest_check.py ss_hot_lowbias --load $$load"; \
 	    python3 benches/ldo_rest_check.py ss_hot_lowbias --load $$load; } > $(CORE_RUNS)/rest_check_ss_hot_lowbias_$$load.txt || exit 1; \
 	done
+
+# The planted faults on Z, each on a copy of the tree in build/fault-runs/ with its patch applied: the loop
+# bench at every corner, and for small_z_cap the rest transient against the loop bench at ss_hot_lowbias
+# and 0.1 mA (without CZ that transient grows instead of decaying, so it has no damping to read).
+Z_FAULTS := open_z_cap small_z_cap
+
+.PHONY: fault-runs
+fault-runs: $(VENV)/ready
+	@mkdir -p $(CORE_RUNS)
+	for fault in $(Z_FAULTS); do \
+	  copy=build/fault-runs/$$fault; rm -rf $$copy; mkdir -p $$copy; \
+	  git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C $$copy || exit 1; \
+	  ln -s $(CURDIR)/$(VENV) $$copy/$(VENV); \
+	  ( cd $$copy && patch -s -p1 < tests/faults/$$fault.patch && $(MAKE) -s netlist views ) || exit 1; \
+	  { echo "# tests/faults/$$fault.patch applied with patch -p1 to a copy of the tree, make netlist views, then:"; \
+	    echo "# $(SIM) loop --schematic --at vdd=1.5,3.6 -j $(JOBS)"; \
+	    ( cd $$copy && $(SIM) loop --schematic --at vdd=1.5,3.6 -j $(JOBS) ); } > $(CORE_RUNS)/loop_$$fault.txt; \
+	  tail -n 1 $(CORE_RUNS)/loop_$$fault.txt | grep -q '^Not a sign-off' || exit 1; \
+	done
+	{ echo "# tests/faults/small_z_cap.patch applied with patch -p1 to a copy of the tree, make netlist views, then:"; \
+	  echo "# python3 benches/ldo_rest_check.py ss_hot_lowbias --load 0.0001"; \
+	  ( cd build/fault-runs/small_z_cap && python3 benches/ldo_rest_check.py ss_hot_lowbias --load 0.0001 ); } \
+	  > $(CORE_RUNS)/rest_small_z_cap.txt

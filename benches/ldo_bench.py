@@ -28,7 +28,8 @@ KIT = "ihp-sg13g2"
 
 VIN_START = 1.5
 LOAD_START = 10e-3
-DC_VINS = (1.5, 1.8, 1.9, 2.5, 3.0, 3.6)  # 1.8 and 1.9 V lie either side of VDRV's fold-back knee
+DC_VINS = (1.5, 1.8, 1.9, 2.5, 3.0, 3.3, 3.6)  # 1.8 and 1.9 V lie either side of VDRV's fold-back knee
+KNEE_SWEEP = (1.8, 1.95, 0.01)  # VIN at 0 mA across VDRV's knee, where VDRV peaks
 DC_LOADS = (0.0, 0.1e-3, 1e-3, 10e-3)
 LOOP_LOADS = (10e-3, 3e-3, 1e-3, 0.3e-3, 0.1e-3, 0.0)
 LOAD_STEP = 0.1e-3
@@ -36,17 +37,26 @@ VIN_STEP = 0.05
 PSRR_BAND = (10.0, 1e6)
 REPLICA_CURRENT = 100.8e-6
 
-# Rest transient of the loop bench: a held load kick of 10 % (at least 10 uA) from each operating point.
-# VOUT must stand within REST_BAND of its final value REST_SETTLE after the kick and stay there for the
-# rest of the run.
-REST_LOADS = (10e-3, 0.1e-3, 0.0)
+# Rest transient of the loop bench: from each operating point a load kick of 10 % (at least 10 uA) is held
+# for REST_HALF and then released. In each half VOUT must stand within REST_BAND of the half's last value
+# from REST_SETTLE after the edge to the end of the half, and no more than REST_SWINGS of its half cycles
+# may reach REST_SWING_SHARE of its largest deviation. A damped pair whose extremes fall by r a half cycle
+# has 1 + floor(ln 0.1 / ln r) swings at a tenth: five pass it down to a damping ratio of about 0.18
+# (r = 0.56) and six fail it below about 0.145 (r = 0.63). A loop that rings fast but lightly damped
+# settles within REST_SETTLE and is caught by its swings. The core's inner loop rings at 10 mA with its
+# extremes falling by 0.4 to 0.6 a half cycle, three or four swings, so a limit of three failed it.
+REST_LOADS = LOOP_LOADS
 REST_KICK_SHARE = 0.1
 REST_KICK_LEAST = 10e-6
 REST_KICK_AT = 1e-6
 REST_KICK_EDGE = 10e-9
+REST_HALF = 20e-6
+REST_RELEASE_AT = REST_KICK_AT + REST_HALF
+REST_END = REST_RELEASE_AT + REST_HALF
 REST_SETTLE = 10e-6
-REST_HOLD = 10e-6
 REST_BAND = 1e-3
+REST_SWINGS = 5
+REST_SWING_SHARE = 0.1
 NEWTON_STEPS = 4
 IBIAS_START = 1e-6
 START_LOADS = (10e-3, 1e-3, 3e-3, 0.3e-3)
@@ -272,19 +282,35 @@ def split_inner_loop(cells):
 def dc(bench):
     state = bench.start()
     vin_data = bench.sweep("vin", state, "vin", DC_VINS[-1], VIN_STEP)
-    vouts, margins, drive = [], [], []
+    points = [benchcalc.node_voltages(vin_data, index) for index in range(len(vin_data["v(vout)"]))]
+    unloaded = {}
     for vin in DC_VINS:
         index = int(round((vin - VIN_START) / VIN_STEP))
         start = benchcalc.node_voltages(vin_data, index)
         bench.setting.update(vin=vin, viset=LOAD_START)
         data = bench.sweep(f"load{vin:g}", start, "viset", 0.0, LOAD_STEP)
         for load in DC_LOADS:
-            nodes = benchcalc.node_voltages(data, int(round((LOAD_START - load) / LOAD_STEP)))
-            vouts.append(nodes["vout"])
-            margins.append(state_margin(nodes))
-            drive.append(nodes["vdrv"])
-    return {"vout_min": min(vouts), "vout_max": max(vouts), "state_margin_v": min(margins),
-            "state_ok": 1 if min(margins) > 0 else 0, "vdrv_max_v": max(drive), "vsw_v": bench.vsw, "temp_c": analysis_temp(bench.last_log)}
+            points.append(benchcalc.node_voltages(data, int(round((LOAD_START - load) / LOAD_STEP))))
+        unloaded[vin] = benchcalc.node_voltages(data)
+
+    # The knee lies at VIN = (3.6 V + VDS of MN_CASC) / 2, just above 1.8 V at 0 mA
+    low, high, step = KNEE_SWEEP
+    bench.setting.update(vin=low, viset=0.0)
+    knee = bench.sweep("knee", unloaded[low], "vin", high, step)
+    points += [benchcalc.node_voltages(knee, index) for index in range(len(knee["v(vout)"]))]
+    return {**dc_figures(points), "vsw_v": bench.vsw, "temp_c": analysis_temp(bench.last_log)}
+
+
+def dc_figures(points):
+    """VOUT's extremes, the least state margin, VDRV's extremes and the pull-up's least room over the points."""
+    if not points:
+        raise BenchError("the dc bench has no points")
+    vouts = [nodes["vout"] for nodes in points]
+    drives = [nodes["vdrv"] for nodes in points]
+    margin = min(state_margin(nodes) for nodes in points)
+    return {"vout_min": min(vouts), "vout_max": max(vouts), "state_margin_v": margin,
+            "state_ok": 1 if margin > 0 else 0, "vdrv_min_v": min(drives), "vdrv_max_v": max(drives),
+            "pullup_room_v": min(nodes["vdrv"] - nodes["xdut.vpg"] for nodes in points)}
 
 
 def psrr(bench, vdd):
@@ -305,66 +331,111 @@ def loop(bench, vdd):
     state = bench.at_vin(bench.start(), vdd)
     loads = bench.sweep("load", state, "viset", 0.0, LOAD_STEP)
     inner_cells = split_inner_loop(bench.cells)
-    figures = {}
-    margins = {}
-    settling = []
+    results = {}
+    halves = []
     for load in LOOP_LOADS:
         nodes = benchcalc.node_voltages(loads, int(round((LOAD_START - load) / LOAD_STEP)))
         name = f"{load * 1e3:g}mA".replace(".", "p")
         bench.setting["viset"] = load
         outer, _ = bench.run(f"outer{name}", "alter vprobe acmag = 1\nac dec 40 10 1e9", nodes)
-        ugf, pm_outer, gm_outer = loop_margins(outer, "v(vsense)")
+        ugf, *outer_margins = loop_margins(outer, "v(vsense)")
         inner, log = bench.run(f"inner{name}", "alter @v.xdut.vinner[acmag] = 1\nac dec 40 10 1e9",
                                {**nodes, "xdut.vos": nodes["vout"]}, cells=inner_cells)
-        _, pm_inner, gm_inner = loop_margins(inner, "v(xdut.vos)")
-        margins[load] = min(pm_outer, pm_inner)
-        for loop_name, phase, gain in (("outer", pm_outer, gm_outer), ("inner", pm_inner, gm_inner)):
-            figures[f"pm_{loop_name}_{name}"] = phase
-            if gain is not None:
-                figures[f"gm_{loop_name}_{name}"] = gain
+        _, *inner_margins = loop_margins(inner, "v(xdut.vos)")
+        results[load] = {"outer": tuple(outer_margins), "inner": tuple(inner_margins)}
         if load == LOAD_START:
-            figures["ugf_hz"] = ugf
+            full_load_ugf = ugf
         if load in REST_LOADS:
-            times, vout = rest_transient(bench, name, load, nodes)
-            settling.append(benchcalc.settling_time(times, vout, REST_KICK_AT, REST_BAND))
-    figures["temp_c"] = analysis_temp(log)
-    figures["pm_min_deg"] = min(value for load, value in margins.items() if load > 0)
-    figures["pm_noload_deg"] = margins[0.0]
-    figures["rest_settle_us"] = max(settling) * 1e6
-    figures["rest_settled"] = rest_settled(settling)
+            halves += rest_halves(*rest_transient(bench, name, load, nodes))
+    return loop_figures(results, halves, full_load_ugf, analysis_temp(log))
+
+
+def loop_figures(results, halves, ugf, temp):
+    """Figures of the loop bench, the summaries first, from each load's (phase margin, gain margin or
+    None, gain-reduction margin or None) of both loops and the rest transient's halves.
+
+    signoff prints the first 30 figures of a point, so the summaries lead, each loop's gain margins are
+    given as their least over the loads, the gain-reduction margin as its least over both loops and
+    every load, and only the inner loop's gain margin, the lower, is also printed at each load.
+    """
+    if 0.0 not in results or not any(load > 0 for load in results):
+        raise BenchError("the loop bench needs 0 mA and at least one load above it")
+    margins = {load: min(loops["outer"][0], loops["inner"][0]) for load, loops in results.items()}
+    figures = {"pm_min_deg": min(value for load, value in margins.items() if load > 0),
+               "pm_noload_deg": margins[0.0], **rest_figures(halves)}
+    for loop_name in ("outer", "inner"):
+        gains = [loops[loop_name][1] for loops in results.values() if loops[loop_name][1] is not None]
+        if gains:
+            figures[f"gm_{loop_name}_db"] = min(gains)
+    reductions = [loops[loop_name][2] for loops in results.values() for loop_name in ("outer", "inner")
+                  if loops[loop_name][2] is not None]
+    if reductions:
+        figures["gr_db"] = min(reductions)
+    figures.update(ugf_hz=ugf, temp_c=temp)
+    for load, loops in results.items():
+        name = f"{load * 1e3:g}ma".replace(".", "p")
+        figures[f"pm_outer_{name}"] = loops["outer"][0]
+        figures[f"pm_inner_{name}"] = loops["inner"][0]
+        if loops["inner"][1] is not None:
+            figures[f"gm_inner_{name}"] = loops["inner"][1]
     return figures
 
 
 def loop_margins(data, injected):
-    """(crossover Hz, phase margin, gain margin or None) of the loop broken where injected is driven.
+    """(crossover Hz, phase margin, gain margin or None, gain-reduction margin or None) of the loop broken
+    where injected is driven.
 
     The gain margin is the least one where the phase passes -180 degrees with |T| below one; a loop
-    whose phase does not pass -180 degrees there up to the end of the sweep has none.
+    whose phase does not pass -180 degrees there up to the end of the sweep has none. The gain-reduction
+    margin is the least 20 log |T| where the phase passes -180 degrees with |T| above one: how far the
+    loop's gain may fall, at light bias or in slewing, before that conditionally stable point oscillates.
     """
     freqs = [f.real for f in data["frequency"]]
     gain = [-ret / inj for ret, inj in zip(data["v(vout)"], data[injected])]
     ugf, phase = benchcalc.worst_margin(benchcalc.phase_margins(freqs, gain))
     gains = benchcalc.gain_margins(freqs, gain)
-    return ugf, phase, min(margin for _, margin in gains) if gains else None
+    reductions = benchcalc.gain_reduction_margins(freqs, gain)
+    return (ugf, phase, min(margin for _, margin in gains) if gains else None,
+            min(margin for _, margin in reductions) if reductions else None)
 
 
 def rest_transient(bench, name, load, nodes):
-    """Times and VOUT of a held load kick from the operating point in nodes."""
+    """Times and VOUT of a load kick held from REST_KICK_AT to REST_RELEASE_AT, from the operating point in nodes."""
     kick = max(REST_KICK_SHARE * load, REST_KICK_LEAST)
-    end = REST_KICK_AT + REST_SETTLE + REST_HOLD
-    source = f"Ikick vout 0 dc 0 pulse(0 {kick:.6g} {REST_KICK_AT:.6g} {REST_KICK_EDGE:.6g} {REST_KICK_EDGE:.6g} 1 2)"
-    data, _ = bench.run(f"rest{name}", f"save vout\ntran 2n {end:.6g} 0 10n", nodes, extra=source)
+    width = REST_HALF - REST_KICK_EDGE
+    source = (f"Ikick vout 0 dc 0 pulse(0 {kick:.6g} {REST_KICK_AT:.6g} {REST_KICK_EDGE:.6g} "
+              f"{REST_KICK_EDGE:.6g} {width:.6g} 1)")
+    data, _ = bench.run(f"rest{name}", f"save vout\ntran 2n {REST_END:.6g} 0 10n", nodes, extra=source)
     times = data["time"]
-    if times[-1] < end * (1 - 1e-9):
-        raise BenchError(f"rest transient at {name} stopped at {times[-1]:g} s, before {end:g} s")
+    if times[-1] < REST_END * (1 - 1e-9):
+        raise BenchError(f"rest transient at {name} stopped at {times[-1]:g} s, before {REST_END:g} s")
     return times, data["v(vout)"]
 
 
-def rest_settled(settling):
-    """1 when VOUT settled within REST_SETTLE after every kick, else 0."""
-    if not settling:
+def rest_half(times, vout, start, end):
+    """(settling time, swings) of VOUT from the edge at start to end, judged against its value at end."""
+    kept = [(time, value) for time, value in zip(times, vout) if time <= end * (1 + 1e-9)]
+    if not kept or kept[-1][0] < end * (1 - 1e-9):
+        raise BenchError(f"the rest transient does not reach {end:g} s")
+    times, vout = [time for time, _ in kept], [value for _, value in kept]
+    return (benchcalc.settling_time(times, vout, start, REST_BAND),
+            benchcalc.swings(times, vout, start, REST_SWING_SHARE))
+
+
+def rest_halves(times, vout):
+    """(settling time, swings) after the kick and after its release."""
+    return [rest_half(times, vout, REST_KICK_AT, REST_RELEASE_AT),
+            rest_half(times, vout, REST_RELEASE_AT, REST_END)]
+
+
+def rest_figures(halves):
+    """The latest settling time and the most swings over the halves, and 1 when both lie within their limits."""
+    if not halves:
         raise BenchError("no rest transient was run")
-    return 1 if max(settling) <= REST_SETTLE else 0
+    latest = max(settle for settle, _ in halves)
+    most = max(count for _, count in halves)
+    settled = latest <= REST_SETTLE and most <= REST_SWINGS
+    return {"rest_settle_us": latest * 1e6, "rest_swings": most, "rest_settled": 1 if settled else 0}
 
 
 def main(argv=None):

@@ -31,13 +31,9 @@ Rbst bsrc vbst {1/(2*fclk*3e-12)}
 * Top plates on VINT and bottom plates swinging to VSWD = min(VINT, 3.6 - VIN), behind 2 x 24 pF. Below the
 * knee it doubles VINT; above it the swing is keyed to VIN, so VDRV stays below 3.6 V by VIN - VINT at any
 * load. The pump draws its load twice from VINT.
+* The pump only sources: its current is a soft max(0, drop / R), because a pump driven past its open-circuit
+* voltage delivers nothing, and a linear model would run backwards and push current into VINT from ground.
+.param rdrv = {1/(2*fclk*24e-12)}
 Bvswd vswd 0 V = max(min(v(vint), 3.6 - v(vin)), 0)
-Edrv dsrc vint vswd 0 1
-Vdm dsrc dsrc2 dc 0
-Rdrv dsrc2 vdrv {1/(2*fclk*24e-12)}
-Fdrv vint 0 Vdm 1
-
-* VDRV KEEPER
-* Holds VDRV a diode drop below VIN without a clock, and takes over from the idle pump near VIN = 3.6 V.
-Dkeep vin vdrv dkeep
-.model dkeep d(is=1e-15 n=1)
+Bdrv vint vdrv I = 0.01*ln(1 + exp((v(vint) + v(vswd) - v(vdrv))/0.01))/rdrv
+Bdrv2 vint 0 I = 0.01*ln(1 + exp((v(vint) + v(vswd) - v(vdrv))/0.01))/rdrv

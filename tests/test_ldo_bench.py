@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import re
 
 import pytest
@@ -129,14 +130,25 @@ def test_least_gain_margin_of_a_loop_in_both_orders():
     # crossings of the negative real axis at |T| = 0.5 and 0.25, and one downward crossing of unity
     first = [2.0, 0.9j, -0.5 + 0.1j, -0.5 - 0.1j, -0.25 - 0.1j, -0.25 + 0.1j]
     for gain in (first, first[:2] + first[2:][::-1]):
-        _, _, margin = ldo_bench.loop_margins(loop_data(gain), "v(vsense)")
+        _, _, margin, reduction = ldo_bench.loop_margins(loop_data(gain), "v(vsense)")
         assert margin == pytest.approx(6.02, abs=0.3)
+        assert reduction is None
 
 
 def test_loop_without_gain_margin_gives_none():
-    _, phase, margin = ldo_bench.loop_margins(loop_data([2.0, 0.9j, 0.5j, 0.3j, 0.2j, 0.1j]), "v(vsense)")
+    _, phase, margin, reduction = ldo_bench.loop_margins(loop_data([2.0, 0.9j, 0.5j, 0.3j, 0.2j, 0.1j]), "v(vsense)")
     assert margin is None
+    assert reduction is None
     assert phase > 80
+
+
+def test_least_gain_reduction_margin_of_a_loop_in_both_orders():
+    # the phase passes -180 degrees at |T| = 8 and 4 before the loop crosses unity with a gain margin of 2
+    first = [-8 + 0.1j, -8 - 0.1j, -4 - 0.1j, -4 + 0.1j, -0.5 + 0.1j, -0.5 - 0.1j]
+    for gain in (first, first[2:4] + first[:2] + first[4:]):
+        _, _, margin, reduction = ldo_bench.loop_margins(loop_data(gain), "v(vsense)")
+        assert reduction == pytest.approx(20 * math.log10(4), abs=0.1)
+        assert margin == pytest.approx(6.02, abs=0.3)
 
 
 def test_loop_without_its_injection_fails():
@@ -144,16 +156,123 @@ def test_loop_without_its_injection_fails():
         ldo_bench.loop_margins(loop_data([2.0, 0.5, 0.2, 0.1, 0.05, 0.01]), "v(xdut.vos)")
 
 
+# LOOP FIGURES
+def results_of(outer_gm, inner_gm, inner_gr):
+    """Margins at 10, 0.1 and 0 mA: the phase margins fixed, the gain figures as given a load each."""
+    return {10e-3: {"outer": (80.0, outer_gm[0], None), "inner": (55.0, inner_gm[0], inner_gr[0])},
+            0.1e-3: {"outer": (65.0, outer_gm[1], None), "inner": (62.0, inner_gm[1], inner_gr[1])},
+            0.0: {"outer": (60.0, outer_gm[2], None), "inner": (58.0, inner_gm[2], inner_gr[2])}}
+
+
+def test_loop_figures_take_the_least_margins_in_both_orders():
+    halves = [(1e-6, 2)]
+    for inner_gm, inner_gr in (((8.5, 10.0, 14.0), (21.0, 13.0, None)), ((14.0, 10.0, 8.5), (None, 13.0, 21.0))):
+        figures = ldo_bench.loop_figures(results_of((35.0, 19.0, 15.0), inner_gm, inner_gr), halves, 1e5, 27.0)
+        assert figures["pm_min_deg"] == 55.0
+        assert figures["pm_noload_deg"] == 58.0
+        assert (figures["gm_outer_db"], figures["gm_inner_db"], figures["gr_db"]) == (15.0, 8.5, 13.0)
+        assert figures["gm_inner_0p1ma"] == 10.0
+    figures = ldo_bench.loop_figures(results_of((15.0, 19.0, 35.0), (9.0, 9.0, 9.0), (None, None, None)), halves, 1e5, 27.0)
+    assert figures["gm_outer_db"] == 15.0
+    assert "gr_db" not in figures
+
+
+def test_loop_figures_lead_with_the_summaries_within_signoffs_thirty():
+    results = {load: {"outer": (70.0, 20.0, None), "inner": (60.0, 10.0, 20.0)} for load in ldo_bench.LOOP_LOADS}
+    names = list(ldo_bench.loop_figures(results, [(1e-6, 2)], 1e5, 27.0))
+    assert len(names) <= 30
+    assert names[:5] == ["pm_min_deg", "pm_noload_deg", "rest_settle_us", "rest_swings", "rest_settled"]
+
+
+def test_loop_figures_without_no_load_fail():
+    with pytest.raises(BenchError):
+        ldo_bench.loop_figures({10e-3: {"outer": (80.0, None, None), "inner": (55.0, None, None)}}, [(1e-6, 2)], 1e5, 27.0)
+
+
 # REST TRANSIENT
-@pytest.mark.parametrize("settling, settled", [
-    ([2e-6, 9.99e-6, 0.1e-6], 1), ([2e-6, 10.01e-6, 0.1e-6], 0),
-    ([10.01e-6, 2e-6, 0.1e-6], 0), ([0.1e-6, 2e-6, 10.01e-6], 0), ([ldo_bench.REST_SETTLE], 1),
+@pytest.mark.parametrize("halves, settled", [
+    ([(2e-6, 1), (9.99e-6, 5), (0.1e-6, 2)], 1), ([(2e-6, 1), (10.01e-6, 1), (0.1e-6, 2)], 0),
+    ([(10.01e-6, 1), (2e-6, 1), (0.1e-6, 1)], 0), ([(0.1e-6, 1), (2e-6, 1), (10.01e-6, 1)], 0),
+    ([(1e-6, 6), (1e-6, 1)], 0), ([(1e-6, 1), (1e-6, 6)], 0), ([(ldo_bench.REST_SETTLE, ldo_bench.REST_SWINGS)], 1),
 ])
-def test_rest_settled_is_the_latest_kick(settling, settled):
-    assert ldo_bench.rest_settled(settling) == settled
+def test_rest_settled_is_the_latest_and_most_swinging_half(halves, settled):
+    figures = ldo_bench.rest_figures(halves)
+    assert figures["rest_settled"] == settled
+    assert figures["rest_settle_us"] == pytest.approx(max(settle for settle, _ in halves) * 1e6)
+    assert figures["rest_swings"] == max(count for _, count in halves)
 
 
 def test_no_rest_transient_fails():
     with pytest.raises(BenchError):
-        ldo_bench.rest_settled([])
+        ldo_bench.rest_figures([])
 
+
+def kicked(damping, freq=200e3, step=2e-3, points=41001):
+    """VOUT of a damped pair kicked down by step at REST_KICK_AT and released at REST_RELEASE_AT."""
+    omega = 2 * math.pi * freq
+    ringing = omega * math.sqrt(1 - damping ** 2)
+
+    def response(t):
+        if t <= 0:
+            return 0.0
+        return 1 - math.exp(-damping * omega * t) * (math.cos(ringing * t) + damping * omega / ringing * math.sin(ringing * t))
+
+    times = [ldo_bench.REST_END * index / (points - 1) for index in range(points)]
+    vout = [1.2 - step * (response(t - ldo_bench.REST_KICK_AT) - response(t - ldo_bench.REST_RELEASE_AT)) for t in times]
+    return times, vout
+
+
+def test_rest_halves_of_a_well_damped_pair():
+    # At a damping of 0.5 the extremes fall by exp(-pi / sqrt(3)) = 0.163 a half cycle: two reach a tenth.
+    halves = ldo_bench.rest_halves(*kicked(0.5))
+    assert [count for _, count in halves] == [2, 2]
+    # By hand: the 2 mV step comes within 1 mV of its end where the step response reaches one half,
+    # at omega * t = 1.294 (1.030 us at 200 kHz); its 16 % overshoot (0.33 mV) stays inside the band.
+    for settle, _ in halves:
+        assert settle == pytest.approx(1.030e-6, abs=3e-9)
+    assert ldo_bench.rest_figures(halves)["rest_settled"] == 1
+
+
+def test_a_lightly_damped_pair_fails_by_its_swings_though_it_settles():
+    # At 0.1 the extremes fall by 0.73 a half cycle: 1 + floor(ln 0.1 / ln 0.73) = 8 reach a tenth.
+    halves = ldo_bench.rest_halves(*kicked(0.1, freq=2e6))
+    figures = ldo_bench.rest_figures(halves)
+    assert figures["rest_swings"] == 8
+    assert figures["rest_settle_us"] < ldo_bench.REST_SETTLE * 1e6
+    assert figures["rest_settled"] == 0
+
+
+def test_a_rest_transient_that_stops_early_fails():
+    times, vout = kicked(0.5)
+    cut = len(times) * 3 // 4
+    with pytest.raises(BenchError):
+        ldo_bench.rest_halves(times[:cut], vout[:cut])
+
+
+def test_a_garbled_rest_transient_fails():
+    times, vout = kicked(0.5)
+    with pytest.raises((BenchError, ValueError)):
+        ldo_bench.rest_halves(times, vout[:-10])
+
+
+# DC FIGURES
+def test_dc_extremes_in_both_orders():
+    low = dict(GOOD, vout=1.19, vdrv=2.6)
+    high = dict(GOOD, vout=1.21, vdrv=3.55)
+    for points in ([low, high], [high, low]):
+        figures = ldo_bench.dc_figures(points)
+        assert (figures["vout_min"], figures["vout_max"], figures["vdrv_max_v"]) == (1.19, 1.21, 3.55)
+        assert figures["state_ok"] == 1
+
+
+def test_one_bad_point_fails_the_state_in_both_orders():
+    bad = dict(GOOD, vout=0.999)
+    for points in ([GOOD, bad], [bad, GOOD]):
+        figures = ldo_bench.dc_figures(points)
+        assert figures["state_ok"] == 0
+        assert figures["state_margin_v"] == pytest.approx(-0.001)
+
+
+def test_dc_without_points_fails():
+    with pytest.raises(BenchError):
+        ldo_bench.dc_figures([])
