@@ -211,7 +211,7 @@ Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode
      - With VBST held at ac ground, shorting RF raised the PSRR, so short_filter_resistor could never fail spec:psrr. With VBST following VIN the short took it to 22.2 dB.
      - high
      - Every supply-rejection bench of the LDO drives VBST from the averaged pump. The filter benches keep VBST held and say so.
-     - The psrr bench drives VBST from the averaged pump at every corner. The fault short_filter_resistor is planted (tests/faults/short_filter_resistor.patch), and the PSRR split records RF shorted beside the intact core at every corner (runs/ldo_core/psrr_split_*.txt): it moves PSRR by 0.2 to 0.6 dB. The fault is a listed miss, ``ldo_cascode:faults:short_filter_resistor``, because spec:psrr misses without it.
+     - The psrr bench drives VBST from the averaged pump at every corner. The fault short_filter_resistor is planted (tests/faults/short_filter_resistor.patch), and the PSRR split records RF shorted beside the intact core at every corner (runs/ldo_core/psrr_split_*.txt): it moves PSRR by 4.9 to 10.6 dB. The fault is a listed miss, ``ldo_cascode:faults:short_filter_resistor``, because the row still holds with RF shorted, at 40.3 dB at ss_hot_lowbias.
    * - 14
      - At 0.1 mA the pass device is in weak inversion, so no linear loop inside the current budget follows the ramp; the core undershot by 164 mV.
      - high
@@ -300,8 +300,8 @@ Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode
    * - 31
      - A swing keyed to VINT would let VDRV reach 3.71 V when the load is released at VIN = 3.6 V.
      - high
-     - The swing is min(VINT, 3.6 V - VIN), keyed to VIN above the knee, and the keeper from VIN holds VDRV where the pump idles. In the bench a diode stands in for the keeper. With VDRV near 3.0 V at VIN = 3.6 V the outer loop kept only 45.3 degrees at 0.1 mA (44.1 degrees without the keeper), so the amplifier's output capacitor was doubled to 10 pF.
-     - The dc bench's vdrv_max_v is 3.498 to 3.554 V over every point at all nine corners (runs/ldo_core/dc_schematic.txt). The loop bench at VIN = 3.6 V with 5 pF: runs/ldo_core/loop_ca5p_3v6.txt and loop_ca5p_nokeeper_3v6.txt; with 10 pF, 57.0 degrees or more (loop_schematic.txt). The load release at VIN = 3.6 V is pending with the soa bench (``ldo_cascode:spec:soa``).
+     - The swing is min(VINT, 3.6 V - VIN), keyed to VIN above the knee. The bench has no keeper, since it must stay off while the clock runs (D.8). With VDRV at VINT less the pump's drop at VIN = 3.6 V, the outer loop kept only 44.1 to 47.3 degrees at 0.1 mA with 5 pF at the amplifier's output, so that capacitor was doubled to 10 pF.
+     - The dc bench's vdrv_max_v is 3.505 to 3.557 V over every point at all nine corners, a sweep across the knee included (runs/ldo_core/dc_schematic.txt). The loop bench at VIN = 3.6 V with 5 pF: runs/ldo_core/loop_ca5p_3v6.txt; with 10 pF, 58.9 degrees or more (loop_schematic.txt). The load release at VIN = 3.6 V is pending with the soa bench (``ldo_cascode:spec:soa``).
    * - 32
      - The fold-back knee moved to VIN of about 1.85 V.
      - medium
@@ -315,8 +315,8 @@ Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode
    * - 34
      - With CZ removed the loop bench reported 59 to 62 degrees while the core oscillated after a small kick.
      - high
-     - The loop bench kicks the load at 0, 0.1 and 10 mA at every corner and both VIN ends, and the row ``rest_settled`` of our own needs VOUT within 1 mV 10 us after each kick. The bench also prints each loop's gain margin.
-     - Row ``rest_settled``: the intact core settles within 4.4 us everywhere (runs/ldo_core/loop_schematic.txt). Its planted case open_z_cap reads 65.7 degrees or more on both loop breaks and fails the row at all 18 points (loop_open_z_cap.txt), and signoff's faults check catches it. The ringing at 0 mA, ss_hot_lowbias, gives the inner loop's margin within 5 degrees (rest_check_ss_hot_lowbias_0.txt, tests/test_ldo_rest_check.py). ``ldo_cascode:spec:rest_settled`` is pending until the block has a layout.
+     - The loop bench kicks the load by 10 % at each of its six loads at every corner and both VIN ends, holds the kick 20 us and releases it, and the row ``rest_settled`` of our own needs VOUT within 1 mV of each half's end value from 10 us after the edge, with at most five swings (D.2, D.5). The bench also prints each loop's gain margin and the gain-reduction margin (D.6).
+     - Row ``rest_settled``: the intact core settles within 4.37 us with at most four swings everywhere (runs/ldo_core/loop_schematic.txt). Its planted cases open_z_cap and small_z_cap fail the row at all 18 points (loop_open_z_cap.txt, loop_small_z_cap.txt), open_z_cap with 65.7 degrees or more on both loop breaks, and signoff's faults check runs both. The ringing at 0 mA, ss_hot_lowbias, gives the inner loop's margin within 5 degrees (rest_check_ss_hot_lowbias_0.txt, tests/test_ldo_rest_check.py); at 0.1 mA its frequency misses (D.10). ``ldo_cascode:spec:rest_settled`` is pending until the block has a layout.
    * - 35
      - Without a boost the landed core undershoots 653 mV on the 0.1 to 10 mA step at ss_hot_lowbias.
      - high
@@ -441,4 +441,79 @@ The core as built on the schematic differs from the plan in six points: the pull
      - runs/ldo_core/psrr_split_*.txt, ``ldo_cascode:faults:short_filter_resistor``.
 
 The review found sound: dropping the pull-up's cascode (its own runs gave 1.4 to 1.9 uS of ripple current per volt of VDRV at 1 MHz, and the device stays saturated with 0.51 V across it), the sensors in isolboxes, VOUT's accuracy at the corners, and the plain long bias mirrors for DC.
+
+Review of the drive-rail and rest-transient change
+--------------------------------------------------
+
+The change that charges VDRV from VINT (the bench's pump, the VINT pin, the doubled CA, the dc points either side of the knee, the gain margins and the loop bench's rest transient) was given with the locked specification and the plan and nothing else to one fresh review. It worked by reading and hand calculation and ran its own ngspice runs on copies of the tree, which are not committed; figures credited to the review's runs below come from those. Its findings follow, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D.1
+     - The bench's first VDRV pump was linear, VINT + VSWD behind its resistance, with a bench diode from VIN to VDRV standing in for the keeper. Wherever the keeper or a light load held VDRV above VINT + VSWD, the linear pump ran backwards and pushed current into VINT from ground, which no pump can do.
+     - high
+     - The pump only sources: a smooth max(0, (VINT + VSWD - VDRV) / R), drawn twice from VINT. The keeper diode is out of the bench (D.8).
+     - benches/ldo_supplies.sp; every record in runs/ldo_core/ was remade with it.
+   * - D.2
+     - The rest transient passed marginal cores: with CZ at 0.23 of its value the kick rang with a damping near 0.02 in the review's run, yet came within 1 mV in 1.45 us, because the ring was smaller than the band.
+     - high
+     - rest_settled also needs five or fewer half cycles above a tenth of the largest deviation in each half (a damping of about 0.15 or less fails). The planted case small_z_cap draws CZ at a quarter of its area.
+     - Row ``rest_settled``. small_z_cap at ss_hot_lowbias, 0.1 mA: 21 swings and 2.19 us (runs/ldo_core/rest_small_z_cap.txt), and rest_settled is 0 at all 18 points (loop_small_z_cap.txt). signoff's faults check runs the case.
+   * - D.3
+     - The keeper diode held VDRV up at VIN = 3.6 V, where the pump idles, so the bench hid how little room the pull-up keeps below VDRV: without the diode VDRV - VPG was 0.328 V at ss_cold, VIN = 3.6 V and 10 mA in the review's run, and no figure showed it.
+     - medium
+     - The keeper is out of the bench, and the dc bench prints pullup_room_v, the least VDRV - VPG over all its points.
+     - pullup_room_v is 0.299 V or more at all nine corners, least at ss_cold_highbias, and 0.328 V at ss_cold (runs/ldo_core/dc_schematic.txt). No row bounds it.
+   * - D.4
+     - The 10 us settling limit can fail a good core whose outer loop is slower: in the review's runs CA at 20 pF settled in 9.56 us and at 30 pF in 12 us, with more phase margin, not less.
+     - medium
+     - None in this change. The work that lowers the outer loop's crossing at light load (the core-current issue) meets the limit as it stands and must show its settling figure.
+     - Not run here beyond the review's runs, which are not committed. The intact core settles within 4.37 us (runs/ldo_core/loop_schematic.txt).
+   * - D.5
+     - Kicks only at 0, 0.1 and 10 mA, and never released, left the middle loads and the falling edge unseen.
+     - medium
+     - The kick is given at all six loads of the loop bench, held 20 us and released, and each half is judged against its own end value.
+     - runs/ldo_core/loop_schematic.txt (rest_settle_us and rest_swings are the worst of twelve halves a point).
+   * - D.6
+     - The inner loop's gain margin is only 7.5 to 13 dB at some loads in the review's runs, and the inner loop is conditionally stable: its phase passes -180 degrees below its crossover, so a cut in its gain could make it oscillate, and no figure showed how much.
+     - medium
+     - The loop bench prints each loop's least gain margin and gr_db, the least gain-reduction margin. No row of the specification bounds either, so they are printed, not judged. The core is not changed here.
+     - Inner gain margin 8.2 dB or more, outer 13.2 dB or more, gain-reduction margin 9.4 dB or more, the inner loop's at 0 mA (runs/ldo_core/loop_schematic.txt). At 3 and 10 mA the inner loop rings with a damping near 0.2 to 0.25 in the rest transient, three or four swings (doc/ldo_core.rst).
+   * - D.7
+     - Doubling CA costs the load step and area: in the review's step run without a boost at ss_hot_lowbias the undershoot stayed at 653 mV, the release peak rose from 1.3041 to 1.3123 V, the settling after the step from 7.65 to 8.49 us and after the release from 13.6 to 16.6 us, VA slews half as fast, and the second capacitor adds 3329 um2 of MIM.
+     - medium
+     - Kept, because with 5 pF phase_margin at VIN = 3.6 V falls below 45 degrees at three corners (runs/ldo_core/loop_ca5p_3v6.txt). The boost work sees the cost in its step bench.
+     - The review's step runs are not committed. ``ldo_cascode:spec:undershoot``, ``ldo_cascode:spec:area``.
+   * - D.8
+     - Above the knee VSWD = 3.6 V - VIN follows VIN, so VDRV carries VIN's ripple again; in the review's runs PSRR at ss_hot_fastrc was 44.4 dB at 1.9 V and 43.5 dB at 2.5 V, and with the keeper diode 40.3 dB at 3.6 V against 63.3 dB without it.
+     - medium
+     - The psrr bench is also run at VIN = 1.9, 2.5, 3.0 and 3.6 V, outside the row. The keeper must stay off while the clock runs.
+     - 42.6 dB or more at all nine corners and those four VINs, least at ss_hot_fastrc and 3.0 V (runs/ldo_core/psrr_high_vin.txt). ``ankpsr:review:keeper_clock`` for the keeper.
+   * - D.9
+     - The bench's pump has 2 x 24 pF against the plan's 2 x 18 pF, and the drive draws 124 to 142 uA from VINT at 10 mA in the review's runs, so the bench's VDRV is stiffer than the plan's pump would make it.
+     - low
+     - The bench keeps 2 x 24 pF as a stated assumption (doc/ldo_core.rst); the pump work sizes CFLY against VDRV's drop and the drive's current.
+     - ``ankpsr:pump``.
+   * - D.10
+     - Some figures in doc/ldo_core.rst named no run that made them, and the comparison of the rest transient with the loop bench held only at 0 mA: at 0.1 mA the ringing is read at 0.49 of the inner loop's crossover.
+     - low
+     - The sections that this change touched name the run of each figure, or say that the run is not committed. The 0.1 mA case is written as a test and marked as an expected failure.
+     - tests/test_ldo_rest_check.py, runs/ldo_core/rest_check_ss_hot_lowbias_0.0001.txt, ``ankpsr:miss:rest_check_light_load``.
+   * - D.11
+     - vdrv_max_v was taken at the dc bench's few VIN points, while VDRV peaks at the knee at 0 mA, between them.
+     - low
+     - The dc bench sweeps VIN from 1.80 to 1.95 V by 10 mV at 0 mA and adds VIN = 3.3 V to its load points.
+     - vdrv_max_v 3.505 to 3.557 V (runs/ldo_core/dc_schematic.txt).
+   * - D.12
+     - The VINT probe pin and the planted cases on Z are not in the plan's tables of pins and faults.
+     - low
+     - The plan is not the project's to edit; the closing note of this work names the gap.
+     - Not covered in the plan.
 

@@ -80,7 +80,7 @@ Several parts differ from the hand-sized start (doc/ldo_model.rst), each for a r
 - The load-adaptive pull-up is 0.4 % of the pass current, not 0.8 %. The replica forms a positive loop through VPG, and at 0.8 % its gain came close to one.
 - The NMOS sensor and its diode sit in isolboxes. With their bodies on VSS the sensors' gate stood at 2.2 to 2.4 V, too close to VDRV for the top current source.
 - VO is a PMOS follower with 19 pF, not the amplifier's output. Loaded by the sensors' bias network, the amplifier's gain was only 15 and the outer loop gave 17 dB, and without the capacitor VO carried VDRV's ripple onto VOUT.
-- The amplifier's output has 10 pF, not 5 pF. With VDRV charged from VINT, VDRV at VIN = 3.6 V falls from 3.6 V to about 3.0 V, and with 5 pF the outer loop's margin at 0.1 mA and VIN = 3.6 V fell to 45.3 degrees at ss_hot_lowbias (runs/ldo_core/loop_ca5p_3v6.txt), or 44.1 degrees with the bench's keeper removed (loop_ca5p_nokeeper_3v6.txt). The outer loop now crosses at 66 to 167 kHz at 10 mA, nearer the plan's 30 to 55 kHz.
+- The amplifier's output has 10 pF, not 5 pF. With VDRV charged from VINT, VDRV at VIN = 3.6 V is VINT less the pump's drop, 2.33 V at ss_hot_lowbias and 10 mA (psrr_high_vin record), and with 5 pF the outer loop's margin at 0.1 mA and VIN = 3.6 V fell to 44.1 to 47.3 degrees, below the row's 45 degrees at three corners (runs/ldo_core/loop_ca5p_3v6.txt). With 10 pF it is 58.9 degrees or more there (loop record). The outer loop now crosses at 66 to 167 kHz at 10 mA, nearer the plan's 30 to 55 kHz. The cost is on the load step: in the review's step run without a boost at ss_hot_lowbias, which is not committed, the release peak rose from 1.3041 to 1.3123 V and the settling after the step from 7.65 to 8.49 us, VA slews half as fast, and the second capacitor adds 3329 um2 of MIM (design review, D.7).
 
 Benches
 -------
@@ -89,16 +89,16 @@ Benches
 
 - VBST is VIN + VSW behind 1/(2 fclk CFLY) with 2 x 3 pF, so VIN's ripple reaches VBST whole.
 - VSW is set per corner from a 1:100 replica of MN_CASC at 10.08 mA and 0.1 V of VDS, by Newton steps at VIN = 1.5 V, then held and folded back to 3.6 V - VIN. It never servos on the block's VINT.
-- VDRV is VINT + VSWD behind 2 x 24 pF, with VSWD = min(VINT, 3.6 V - VIN), and the pump draws its load twice from VINT through the VINT pin. Below the knee (VIN of about 1.85 V) it doubles VINT, the rail that MN_CASC has already filtered. Above it VDRV stays below 3.6 V by VIN - VINT at every load (design review, findings 30 to 32).
-- A bench diode from VIN to VDRV stands in for VDRV's keeper, which holds VDRV about 0.6 V below VIN near VIN = 3.6 V, where the pump idles.
+- VDRV is VINT + VSWD behind 1/(2 fclk CFLY) with 2 x 24 pF, with VSWD = min(VINT, 3.6 V - VIN), and the pump draws its load twice from VINT through the VINT pin. Below the knee (VIN of about 1.85 V) it doubles VINT, the rail that MN_CASC has already filtered. Above it VDRV stays below 3.6 V by VIN - VINT at every load (design review, findings 30 to 32). The pump only sources: its current is a smooth max(0, (VINT + VSWD - VDRV) / R), because a pump driven past its open-circuit voltage delivers nothing, while a linear model would run backwards and push current into VINT (design review, D.1). The 2 x 24 pF, against the plan's 2 x 18 pF, is the bench's assumption until the pump work sizes CFLY (design review, D.9).
+- VDRV has no keeper in the bench. The plan's keeper from VIN serves the mode without a clock, and with the clock running it must stay off: with the first form of the bench pump, a bench diode from VIN to VDRV carried VIN's ripple onto VDRV at VIN = 3.6 V and took PSRR there to 40.3 dB at ss_hot_fastrc in the review's run, which is not committed, against 63.3 dB without it (runs/ldo_core/psrr_high_vin.txt; design review, D.8). The keeper is built with the pump (``ankpsr:review:keeper_clock``).
 - The load is a current sink that gives way below 0.1 V.
 
 From scratch, Newton failed or converged to wrong states at the cold and slow corners, as the kit notes warn. The bench therefore starts at 27 C from a generic .nodeset, at 10 mA or a lighter load, walks to the corner's load, temperature and IBIAS by dc sweeps, sets VSW, and then walks VIN and the load. Each analysis starts from a .nodeset of the state it reached, written from an ASCII raw file. Each point of the dc bench is checked for a conducting, unlatched state, which the row ``core_state`` of our own judges.
 
-- dc: VIN 1.5, 1.8, 1.9, 2.5, 3.0 and 3.6 V by 0, 0.1, 1 and 10 mA. VIN = 1.8 and 1.9 V lie either side of VDRV's fold-back knee at every load. The bench also prints vdrv_max_v, the highest VDRV of all its points.
+- dc: VIN swept from 1.5 to 3.6 V by 50 mV at 10 mA, then 0, 0.1, 1 and 10 mA at VIN 1.5, 1.8, 1.9, 2.5, 3.0, 3.3 and 3.6 V, then VIN from 1.80 to 1.95 V by 10 mV at 0 mA, across VDRV's fold-back knee, where VDRV peaks (design review, D.11). VIN = 1.8 and 1.9 V lie either side of the knee at every load. Over all these points the bench prints VOUT's extremes, the least state margin, vdrv_min_v and vdrv_max_v, and pullup_room_v, the least VDRV - VPG, the room that the pull-up has left to its rail (design review, D.3).
 - psrr: ac from 10 Hz to 20 MHz at VIN = 1.5 V and 10 mA. The least rejection from 10 Hz to 1 MHz is psrr_min_db.
-- loop: at 0, 0.1, 0.3, 1, 3 and 10 mA. The outer loop is probed by a voltage source between VOUT and VSENSE. The inner loop is broken by moving the sensors' sources and p-wells from VOUT to a net of their own, in the netlist that signoff hands the bench, with a probe source between the two (design review, finding 10). The phase margin at each load is the lower of the two, taken at the worst downward crossing of unity. Each loop's gain margin is printed beside it, the least -20 log abs(T) where T crosses the negative real axis with abs(T) below one. A crossing with abs(T) above one lies below the crossover and makes the loop conditionally stable, so it is left out. Where no such crossing exists up to 1 GHz, no gain margin is printed.
-- rest transient, in the loop bench: at 0, 0.1 and 10 mA the load steps up by 10 % of itself (10 uA at 0 mA) in 10 ns, 1 us into a 21 us run from the operating point. rest_settle_us is the latest time after the step at which VOUT stood more than 1 mV from its value at the end of the run, over the three loads. rest_settled is 1 only when that time is 10 us or less, so VOUT must stay within 1 mV for the last 10 us of the run. The row ``rest_settled`` of our own holds it at 1 at both VIN ends.
+- loop: at 0, 0.1, 0.3, 1, 3 and 10 mA. The outer loop is probed by a voltage source between VOUT and VSENSE. The inner loop is broken by moving the sensors' sources and p-wells from VOUT to a net of their own, in the netlist that signoff hands the bench, with a probe source between the two (design review, finding 10). The phase margin at each load is the lower of the two, taken at the worst downward crossing of unity. Each loop's gain margin is printed beside it, the least -20 log abs(T) where T crosses the negative real axis with abs(T) below one. A crossing with abs(T) above one lies below the crossover and makes the loop conditionally stable, so it is left out. Where no such crossing exists up to 1 GHz, no gain margin is printed. Where the phase does pass -180 degrees with abs(T) above one, the least 20 log abs(T) there is printed as gr_*, the gain-reduction margin: how far the loop's gain may fall, at a lighter bias or while a stage slews, before that conditionally stable point oscillates (design review, D.6).
+- rest transient, in the loop bench: at each of the six loads the load steps up by 10 % of itself (10 uA at 0 mA) in 10 ns, 1 us into a 41 us run from the operating point, is held for 20 us and steps back at 21 us. Each half is judged against VOUT's value at its own end. Its settling time is the latest time after the edge at which VOUT stood more than 1 mV from that value, and its swings are the half cycles of VOUT about that value that reach a tenth of the largest deviation. rest_settle_us is the latest settling time and rest_swings the most swings over the twelve halves. rest_settled is 1 only when the settling time is 10 us or less, so VOUT stays within 1 mV for the last 10 us of each half, and the swings are five or fewer. A damped pair whose extremes fall by r a half cycle has 1 + floor(ln 0.1 / ln r) swings, so five pass a damping ratio down to about 0.18 and six fail one below about 0.145. The count sees a fast, lightly damped ring that the 1 mV band misses (design review, D.2). The row ``rest_settled`` of our own holds the figure at 1 at both VIN ends.
 
 The bench finds the three sensors by their instance names, so the inner-loop split works on the schematic only. An extracted netlist renumbers devices, and the bench then fails rather than skip the split.
 
@@ -118,128 +118,198 @@ The figures come from ``make core-runs``: runs/ldo_core/dc_schematic.txt, psrr_s
      - pm_min_deg 1.5 / 3.6 V
      - pm_noload_deg 1.5 / 3.6 V
      - rest_settle_us 1.5 / 3.6 V
+     - rest_swings 1.5 / 3.6 V
    * - tt
-     - 1.2030
+     - 1.2029
      - 1.2050
      - 52.4
      - 502 kHz
-     - 56.8 / 60.9
-     - 58.4 / 58.8
-     - 0.37 / 0.44
+     - 56.8 / 62.5
+     - 58.4 / 59.9
+     - 0.37 / 0.49
+     - 3 / 3
    * - ss_cold
-     - 1.2049
+     - 1.2048
      - 1.2073
      - 54.0
      - 447 kHz
-     - 60.3 / 63.8
-     - 62.5 / 61.9
-     - 0.34 / 0.44
+     - 60.3 / 65.4
+     - 62.5 / 61.3
+     - 0.34 / 0.53
+     - 3 / 2
    * - ss_hot_fastrc
      - 1.2026
      - 1.2051
      - 47.2
      - 447 kHz
-     - 55.4 / 59.0
-     - 56.2 / 56.2
-     - 4.37 / 4.22
+     - 55.4 / 61.3
+     - 56.2 / 57.3
+     - 4.37 / 0.53
+     - 3 / 2
    * - ff_hot
      - 1.1997
      - 1.2016
      - 49.0
      - 563 kHz
-     - 52.4 / 57.0
-     - 53.6 / 53.7
-     - 3.97 / 3.47
+     - 52.4 / 58.9
+     - 53.6 / 55.0
+     - 3.97 / 1.57
+     - 3 / 3
    * - ff_cold_slowrc
      - 1.2022
      - 1.2040
      - 56.4
      - 502 kHz
-     - 57.5 / 62.2
-     - 60.1 / 61.9
-     - 0.33 / 0.43
+     - 57.5 / 63.3
+     - 60.1 / 61.6
+     - 0.33 / 0.49
+     - 3 / 3
    * - ss_hot_lowbias
      - 1.2007
-     - 1.2028
+     - 1.2029
      - 47.3
      - 355 kHz
-     - 54.1 / 57.6
-     - 58.4 / 57.6
-     - 0.62 / 3.19
+     - 54.1 / 59.7
+     - 58.4 / 57.1
+     - 0.62 / 3.30
+     - 3 / 3
    * - ff_hot_lowbias
      - 1.1984
      - 1.2002
      - 50.4
      - 399 kHz
-     - 57.2 / 61.2
-     - 59.8 / 58.0
-     - 0.72 / 3.74
+     - 57.2 / 62.5
+     - 59.8 / 57.7
+     - 0.72 / 3.81
+     - 3 / 3
    * - ss_cold_highbias
-     - 1.2072
+     - 1.2071
      - 1.2100
      - 52.8
      - 632 kHz
-     - 55.7 / 60.1
-     - 57.4 / 57.7
-     - 0.21 / 0.26
+     - 55.7 / 62.7
+     - 57.4 / 59.5
+     - 0.21 / 0.28
+     - 3 / 2
    * - ff_cold_highbias
      - 1.2038
      - 1.2057
      - 54.8
      - 709 kHz
-     - 52.3 / 58.2
-     - 54.6 / 56.4
-     - 0.21 / 0.25
-VOUT stays within 1.198 to 1.210 V, and every point of the dc bench is a valid state. The 30 mismatch samples at tt give 1.187 to 1.217 V (same dc record). PSRR is 47.2 to 56.4 dB, so the row holds with 7.2 dB of margin at its worst corner, ss_hot_fastrc. phase_margin holds 52.3 degrees or more and phase_margin_noload 53.6 degrees or more, and VOUT settles within 4.4 us of every kick. The stretch figure psrr_10meg_db is 20.6 to 33.4 dB against 46 dB, because COUT alone holds VOUT there.
+     - 52.3 / 59.9
+     - 54.6 / 57.3
+     - 0.21 / 0.27
+     - 4 / 3
 
-VDRV reaches at most 3.554 V over the dc bench (ss_hot_lowbias), at VIN = 1.9 V just above the knee, so it stays below 3.6 V. The 80 uA bleeder covers the pass device's leakage at 125 C, since VOUT stays at or below 1.2051 V at every point of the hot corners, and it holds the margin at 0 mA. Each bench prints temp_c, the temperature of its last analysis, which is the corner's at every corner.
+VOUT stays within 1.1984 to 1.2100 V, and every point of the dc bench is a valid state. The 30 mismatch samples at tt give 1.187 to 1.217 V (same dc record). PSRR is 47.2 to 56.4 dB, so the row holds with 7.2 dB of margin at its worst corner, ss_hot_fastrc. phase_margin holds 52.3 degrees or more and phase_margin_noload 53.6 degrees or more. After every kick and release VOUT is within 1 mV by 4.4 us, with two to four swings, against the row's 10 us and five. The stretch figure psrr_10meg_db is 20.6 to 33.4 dB against 46 dB, because COUT alone holds VOUT there.
 
-Gain margins and crossover (loop record):
+The swings come from two rings. At 3 and 10 mA the inner loop rings near its phase crossover, at about 25 MHz at ff_cold_highbias and 10 mA, where the magnitude of 1/(1 + T) of the inner loop peaks at 1.86 (both read once from the loop bench's raw files at that point, which are not committed), with its extremes falling by 0.4 to 0.6 a half cycle: a damping near 0.2 to 0.25, less than the 52 to 65 degrees of phase margin would give a two-pole loop, because the phase falls quickly past the crossover. At light load the kick rings near the inner loop's crossover with a damping of 0.52 to 0.65 at ss_hot_lowbias (section Rest transients). The four swings at ff_cold_highbias, VIN = 1.5 V, are the inner loop's ring at 10 mA after the release.
+
+VDRV and the pull-up's room over every point of the dc bench, the knee sweep included (dc record):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - gm outer, least (dB) 1.5 / 3.6 V
-     - gm inner, least (dB) 1.5 / 3.6 V
-     - outer crossover at 10 mA (kHz)
+     - vdrv_min_v
+     - vdrv_max_v
+     - pullup_room_v
    * - tt
-     - 15.8 / 14.0
-     - 9.6 / 10.5
+     - 2.363
+     - 3.533
+     - 0.495
+   * - ss_cold
+     - 2.304
+     - 3.541
+     - 0.328
+   * - ss_hot_fastrc
+     - 2.303
+     - 3.524
+     - 0.427
+   * - ff_hot
+     - 2.432
+     - 3.523
+     - 0.707
+   * - ff_cold_slowrc
+     - 2.434
+     - 3.540
+     - 0.607
+   * - ss_hot_lowbias
+     - 2.330
+     - 3.557
+     - 0.457
+   * - ff_hot_lowbias
+     - 2.460
+     - 3.556
+     - 0.736
+   * - ss_cold_highbias
+     - 2.278
+     - 3.506
+     - 0.299
+   * - ff_cold_highbias
+     - 2.407
+     - 3.505
+     - 0.578
+
+VDRV reaches at most 3.557 V (ss_hot_lowbias), so it stays below 3.6 V. The pull-up keeps 0.299 V or more from VDRV (ss_cold_highbias). The 80 uA bleeder covers the pass device's leakage at 125 C, since VOUT stays at or below 1.2051 V at every point of the hot corners, and it holds the margin at 0 mA. Each bench prints temp_c, the temperature of its last analysis, which is the corner's at every corner.
+
+Gain margins, gain-reduction margins and crossover (loop record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm_outer_db 1.5 / 3.6 V
+     - gm_inner_db 1.5 / 3.6 V
+     - gr_db 1.5 / 3.6 V
+     - outer crossover at 10 mA, 1.5 V (kHz)
+   * - tt
+     - 15.8 / 13.8
+     - 9.6 / 11.7
+     - 11.3 / 10.2
      - 108
    * - ss_cold
-     - 17.2 / 14.6
-     - 10.2 / 11.6
+     - 17.2 / 14.4
+     - 10.2 / 13.1
+     - 12.1 / 10.7
      - 91
    * - ss_hot_fastrc
-     - 15.0 / 13.8
-     - 10.0 / 9.9
+     - 15.0 / 13.6
+     - 10.0 / 11.4
+     - 10.6 / 9.9
      - 109
    * - ff_hot
-     - 14.5 / 13.3
-     - 8.9 / 9.1
+     - 14.5 / 13.2
+     - 8.9 / 10.2
+     - 10.3 / 9.6
      - 116
    * - ff_cold_slowrc
-     - 17.1 / 14.4
-     - 9.1 / 10.8
+     - 17.1 / 14.2
+     - 9.1 / 11.7
+     - 11.9 / 10.5
      - 97
    * - ss_hot_lowbias
-     - 15.5 / 13.8
-     - 9.5 / 9.5
+     - 15.5 / 13.6
+     - 9.5 / 11.1
+     - 10.4 / 9.4
      - 77
    * - ff_hot_lowbias
-     - 15.8 / 14.1
-     - 9.7 / 10.2
+     - 15.8 / 14.0
+     - 9.7 / 11.2
+     - 10.7 / 9.8
      - 66
    * - ss_cold_highbias
-     - 15.9 / 13.9
-     - 9.4 / 10.6
+     - 15.9 / 13.7
+     - 9.4 / 12.2
+     - 11.4 / 10.5
      - 157
    * - ff_cold_highbias
-     - 15.6 / 13.7
-     - 8.2 / 9.8
+     - 15.6 / 13.5
+     - 8.2 / 10.8
+     - 11.2 / 10.2
      - 167
-The inner loop has 8.2 dB or more of gain margin and the outer loop 13.3 dB or more. The inner loop's least gain margin lies at 3 to 10 mA (0.3 mA at ss_hot_lowbias and VIN = 3.6 V), and the outer loop's at 0 mA.
+
+The inner loop has 8.2 dB or more of gain margin, at 3 to 10 mA, and the outer loop 13.2 dB or more. The least gain-reduction margin, 9.4 to 12.1 dB, is the inner loop's at 0 mA: its phase passes -180 degrees at 130 to 220 kHz, below its crossover, where the outer loop acts, with abs(T) near 3. At 10 mA the inner loop's own such point lies at 550 to 800 kHz with about 22 dB (read from the loop bench's raw files at ss_hot_lowbias, VIN = 3.6 V, and tt, VIN = 1.5 V). A bias that cut the inner loop's gain by 9.4 dB at 0 mA would make it oscillate there. No row of the specification bounds a gain margin; the figures are printed so that a later change that erodes them is seen (design review, D.6).
 
 Operating points at 10 mA and VIN = 1.5 V (psrr record):
 
@@ -326,12 +396,74 @@ Operating points at 10 mA and VIN = 1.5 V (psrr record):
      - 0.643
      - 1.937
      - 1.192
-VINT sits 0.1 V below VIN at every corner, as the VSW replica sets it. The pull-up keeps 0.51 V or more from VDRV, and VDRV is 2.50 to 2.54 V.
+
+VINT sits 0.1 V below VIN at every corner, as the VSW replica sets it. The pull-up keeps 0.51 V or more from VDRV at this point, and VDRV is 2.50 to 2.54 V.
+
+PSRR above the knee
+-------------------
+
+The psrr row is measured at VIN = 1.5 V. ``make core-runs`` also runs the psrr bench at VIN = 1.9, 2.5, 3.0 and 3.6 V (runs/ldo_core/psrr_high_vin.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN 1.9 V (dB)
+     - 2.5 V
+     - 3.0 V
+     - 3.6 V
+   * - tt
+     - 45.9
+     - 45.2
+     - 44.4
+     - 66.3
+   * - ss_cold
+     - 45.9
+     - 45.2
+     - 44.2
+     - 64.0
+   * - ss_hot_fastrc
+     - 44.4
+     - 43.5
+     - 42.6
+     - 63.3
+   * - ff_hot
+     - 45.6
+     - 44.8
+     - 44.0
+     - 65.7
+   * - ff_cold_slowrc
+     - 47.5
+     - 46.8
+     - 46.0
+     - 68.0
+   * - ss_hot_lowbias
+     - 44.4
+     - 43.6
+     - 42.7
+     - 63.8
+   * - ff_hot_lowbias
+     - 46.1
+     - 45.5
+     - 44.8
+     - 67.8
+   * - ss_cold_highbias
+     - 45.0
+     - 44.3
+     - 43.2
+     - 60.3
+   * - ff_cold_highbias
+     - 46.5
+     - 45.8
+     - 44.9
+     - 65.9
+
+Above the knee VSWD = 3.6 V - VIN follows VIN, so VDRV carries VIN's ripple again, and the least PSRR falls with VIN to 42.6 dB at ss_hot_fastrc and 3.0 V, 2.6 dB above 40 dB. At 3.6 V VSWD is zero, VBST is held at 3.6 V, MN_CASC takes about 1.1 V, VDRV is VINT less the pump's drop, and PSRR is 60.3 to 68.0 dB. No row of the specification asks for PSRR above 1.5 V; the record shows what the fold-back costs (design review, D.8).
 
 The drive rail from VINT
 ------------------------
 
-Until this change VDRV was VIN + VSWD, with 30 % of VIN's ripple left on VSWD by its regulator, and PSRR was 38.8 to 42.3 dB. VDRV's ripple reached the sensors' reference and the bias sources, and it was the limit (design review, finding 30). Fed from VINT, VDRV carries only what MN_CASC lets through. Together with the doubled capacitance at the amplifier's output, the least PSRR rose from 38.8 to 42.3 dB (the psrr record of commit b3be635) to 47.2 to 56.4 dB, by 8.3 to 14.1 dB at each corner, and phase_margin at VIN = 1.5 V from 49.0 to 54.6 degrees to 52.3 to 60.3 degrees. At VIN = 3.6 V the pump idles, and VDRV falls from 3.6 V to the keeper's level, which cost the outer loop its margin at light load until CA was doubled (section Circuit).
+Until this change VDRV was VIN + VSWD, with 30 % of VIN's ripple left on VSWD by its regulator, and PSRR was 38.8 to 42.3 dB. VDRV's ripple reached the sensors' reference and the bias sources, and it was the limit (design review, finding 30). Fed from VINT, VDRV carries only what MN_CASC lets through. Together with the doubled capacitance at the amplifier's output, the least PSRR rose from 38.8 to 42.3 dB (the psrr record of commit b3be635) to 47.2 to 56.4 dB, by 8.3 to 14.1 dB at each corner, and phase_margin at VIN = 1.5 V from 49.0 to 54.6 degrees to 52.3 to 60.3 degrees. At VIN = 3.6 V the swing is zero and VDRV falls to VINT less the pump's drop, which cost the outer loop its margin at light load until CA was doubled (section Circuit).
 
 MN_CASC's VDS
 -------------
@@ -444,9 +576,12 @@ While the core was being sized, dc runs at tt with VDRV free of ripple gave 65 d
 Rest transients
 ---------------
 
-Two loop breaks do not prove the core stable (design review, finding 34), so the loop bench also kicks the load. With the intact core the latest of the three kicks settles within 0.21 to 4.37 us at every corner and both VIN ends (loop record). The slowest cases, at the hot corners at 10 mA, and at 0 mA with VIN = 3.6 V, are a slow return through about 1 mV after the dip, not a lasting ringing.
+Two loop breaks do not prove the core stable (design review, finding 34), so the loop bench also kicks the load at each of its six loads and releases the kick 20 us later. With the intact core the latest of the twelve halves settles within 0.21 to 4.37 us, with two to four swings, at every corner and both VIN ends (loop record). The slowest cases, at the hot corners, are a slow return through about 1 mV after the dip, not a lasting ringing.
 
-The planted case ``tests/faults/open_z_cap.patch`` leaves CZ, the 3 pF on Z, out of the schematic. The two loop breaks then read 65.7 to 73.3 degrees of phase_margin and 70.4 to 76.1 degrees at 0 mA, better than the intact core, and no inner-loop gain margin exists below 1 GHz. Yet VOUT never settles after the kick within the 20 us run at any corner, so rest_settled is 0 at all 18 points (runs/ldo_core/loop_open_z_cap.txt). signoff's faults check runs this case and counts it caught by rest_settled on the schematic.
+Two planted cases guard the row, each a patch to a copy of the tree that ``make fault-runs`` runs on the loop bench at every corner, and that signoff's faults check runs on the row:
+
+- ``tests/faults/open_z_cap.patch`` leaves CZ, the 3 pF on Z, out of the schematic. The two loop breaks then read 65.7 to 72.5 degrees of phase_margin and 70.3 to 76.1 degrees at 0 mA, better than the intact core, and no inner-loop gain margin exists below 1 GHz. Yet VOUT never settles: every point has a half that is still more than 1 mV from its end value 20 us after its edge, with 197 to 686 swings, so rest_settled is 0 at all 18 points (runs/ldo_core/loop_open_z_cap.txt).
+- ``tests/faults/small_z_cap.patch`` draws CZ at a quarter of its area. At ss_hot_lowbias, 0.1 mA and VIN = 1.5 V the kick then rings at 1.96 MHz with a damping of 0.035 and 21 swings, yet comes within 1 mV in 2.19 us (runs/ldo_core/rest_small_z_cap.txt), so the 1 mV band alone passes that half and the count of swings fails it. Over the whole bench rest_settled is 0 at all 18 points (runs/ldo_core/loop_small_z_cap.txt). At ss_cold and VIN = 3.6 V every half settles within 1.45 us but one shows 51 swings, so there only the count fails the point. The loop breaks see this fault as well: phase_margin is missed at all 18 points and phase_margin_noload at 16.
 
 ``benches/ldo_rest_check.py`` compares the ringing after the kick with the loop bench at one operating point. It reads the ringing's frequency from the spacing of successive extremes and its damping from their decrement, converts the damping into the phase margin of a two-pole loop, and prints both loops' crossovers and margins beside it (runs/ldo_core/rest_check_ss_hot_lowbias_*.txt):
 
