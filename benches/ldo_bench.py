@@ -356,7 +356,7 @@ def loop_figures(results, halves, ugf, temp):
 
     signoff prints the first 30 figures of a point, so the summaries lead, each loop's gain margins are
     given as their least over the loads, the gain-reduction margin as its least over both loops and
-    every load, and only the inner loop's gain margin, the lower, is also printed at each load.
+    every load, and only the inner loop's gain margin is also printed at each load.
     """
     if 0.0 not in results or not any(load > 0 for load in results):
         raise BenchError("the loop bench needs 0 mA and at least one load above it")

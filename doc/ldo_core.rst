@@ -97,7 +97,7 @@ From scratch, Newton failed or converged to wrong states at the cold and slow co
 
 - dc: VIN swept from 1.5 to 3.6 V by 50 mV at 10 mA, then 0, 0.1, 1 and 10 mA at VIN 1.5, 1.8, 1.9, 2.5, 3.0, 3.3 and 3.6 V, then VIN from 1.80 to 1.95 V by 10 mV at 0 mA, across VDRV's fold-back knee, where VDRV peaks (design review, D.11). VIN = 1.8 and 1.9 V lie either side of the knee at every load. Over all these points the bench prints VOUT's extremes, the least state margin, vdrv_min_v and vdrv_max_v, and pullup_room_v, the least VDRV - VPG, the room that the pull-up has left to its rail (design review, D.3).
 - psrr: ac from 10 Hz to 20 MHz at VIN = 1.5 V and 10 mA. The least rejection from 10 Hz to 1 MHz is psrr_min_db.
-- loop: at 0, 0.1, 0.3, 1, 3 and 10 mA. The outer loop is probed by a voltage source between VOUT and VSENSE. The inner loop is broken by moving the sensors' sources and p-wells from VOUT to a net of their own, in the netlist that signoff hands the bench, with a probe source between the two (design review, finding 10). The phase margin at each load is the lower of the two, taken at the worst downward crossing of unity. Each loop's gain margin is printed beside it, the least -20 log abs(T) where T crosses the negative real axis with abs(T) below one. A crossing with abs(T) above one lies below the crossover and makes the loop conditionally stable, so it is left out. Where no such crossing exists up to 1 GHz, no gain margin is printed. Where the phase does pass -180 degrees with abs(T) above one, the least 20 log abs(T) there is printed as gr_*, the gain-reduction margin: how far the loop's gain may fall, at a lighter bias or while a stage slews, before that conditionally stable point oscillates (design review, D.6).
+- loop: at 0, 0.1, 0.3, 1, 3 and 10 mA. The outer loop is probed by a voltage source between VOUT and VSENSE. The inner loop is broken by moving the sensors' sources and p-wells from VOUT to a net of their own, in the netlist that signoff hands the bench, with a probe source between the two (design review, finding 10). The phase margin at each load is the lower of the two, taken at the worst downward crossing of unity. Each loop's gain margin is printed beside it, the least -20 log abs(T) where T crosses the negative real axis with abs(T) below one. A crossing with abs(T) above one lies below the crossover and makes the loop conditionally stable, so it is left out. Where no such crossing exists up to 1 GHz, no gain margin is printed. Where the phase does pass -180 degrees with abs(T) above one, the least 20 log abs(T) there is the gain-reduction margin: how far the loop's gain may fall, at a lighter bias or while a stage slews, before that conditionally stable point oscillates (design review, D.6). ``signoff sim`` prints the first 30 figures of a point, so the bench leads with its summaries: pm_min_deg, pm_noload_deg, the rest transient's figures, each loop's least gain margin over the loads (gm_outer_db, gm_inner_db) and gr_db, the least gain-reduction margin of both loops at every load, then each load's two phase margins and the inner loop's gain margin.
 - rest transient, in the loop bench: at each of the six loads the load steps up by 10 % of itself (10 uA at 0 mA) in 10 ns, 1 us into a 41 us run from the operating point, is held for 20 us and steps back at 21 us. Each half is judged against VOUT's value at its own end. Its settling time is the latest time after the edge at which VOUT stood more than 1 mV from that value, and its swings are the half cycles of VOUT about that value that reach a tenth of the largest deviation. rest_settle_us is the latest settling time and rest_swings the most swings over the twelve halves. rest_settled is 1 only when the settling time is 10 us or less, so VOUT stays within 1 mV for the last 10 us of each half, and the swings are five or fewer. A damped pair whose extremes fall by r a half cycle has 1 + floor(ln 0.1 / ln r) swings, so five pass a damping ratio down to about 0.18 and six fail one below about 0.145. The count sees a fast, lightly damped ring that the 1 mV band misses (design review, D.2). The row ``rest_settled`` of our own holds the figure at 1 at both VIN ends.
 
 The bench finds the three sensors by their instance names, so the inner-loop split works on the schematic only. An extracted netlist renumbers devices, and the bench then fails rather than skip the split.
