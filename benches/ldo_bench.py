@@ -335,19 +335,28 @@ def loop(bench, vdd):
     halves = []
     for load in LOOP_LOADS:
         nodes = benchcalc.node_voltages(loads, int(round((LOAD_START - load) / LOAD_STEP)))
-        name = f"{load * 1e3:g}mA".replace(".", "p")
         bench.setting["viset"] = load
-        outer, _ = bench.run(f"outer{name}", "alter vprobe acmag = 1\nac dec 40 10 1e9", nodes)
-        ugf, *outer_margins = loop_margins(outer, "v(vsense)")
-        inner, log = bench.run(f"inner{name}", "alter @v.xdut.vinner[acmag] = 1\nac dec 40 10 1e9",
-                               {**nodes, "xdut.vos": nodes["vout"]}, cells=inner_cells)
-        _, *inner_margins = loop_margins(inner, "v(xdut.vos)")
+        (ugf, *outer_margins), (_, *inner_margins), log = loop_breaks(bench, load, nodes, inner_cells)
         results[load] = {"outer": tuple(outer_margins), "inner": tuple(inner_margins)}
         if load == LOAD_START:
             full_load_ugf = ugf
         if load in REST_LOADS:
-            halves += rest_halves(*rest_transient(bench, name, load, nodes))
+            halves += rest_halves(*rest_transient(bench, load, nodes))
     return loop_figures(results, halves, full_load_ugf, analysis_temp(log))
+
+
+def load_name(load):
+    """The load in a run folder's or a figure's name: 0.1e-3 gives 0p1mA."""
+    return f"{load * 1e3:g}mA".replace(".", "p")
+
+
+def loop_breaks(bench, load, nodes, inner_cells):
+    """(outer loop's margins, inner loop's margins, log of the inner run) at one load, each as loop_margins gives them."""
+    name = load_name(load)
+    outer, _ = bench.run(f"outer{name}", "alter vprobe acmag = 1\nac dec 40 10 1e9", nodes)
+    inner, log = bench.run(f"inner{name}", "alter @v.xdut.vinner[acmag] = 1\nac dec 40 10 1e9",
+                           {**nodes, "xdut.vos": nodes["vout"]}, cells=inner_cells)
+    return loop_margins(outer, "v(vsense)"), loop_margins(inner, "v(xdut.vos)"), log
 
 
 def loop_figures(results, halves, ugf, temp):
@@ -373,7 +382,7 @@ def loop_figures(results, halves, ugf, temp):
         figures["gr_db"] = min(reductions)
     figures.update(ugf_hz=ugf, temp_c=temp)
     for load, loops in results.items():
-        name = f"{load * 1e3:g}ma".replace(".", "p")
+        name = load_name(load).lower()
         figures[f"pm_outer_{name}"] = loops["outer"][0]
         figures[f"pm_inner_{name}"] = loops["inner"][0]
         if loops["inner"][1] is not None:
@@ -399,25 +408,27 @@ def loop_margins(data, injected):
             min(margin for _, margin in reductions) if reductions else None)
 
 
-def rest_transient(bench, name, load, nodes):
+def rest_transient(bench, load, nodes):
     """Times and VOUT of a load kick held from REST_KICK_AT to REST_RELEASE_AT, from the operating point in nodes."""
     kick = max(REST_KICK_SHARE * load, REST_KICK_LEAST)
     width = REST_HALF - REST_KICK_EDGE
     source = (f"Ikick vout 0 dc 0 pulse(0 {kick:.6g} {REST_KICK_AT:.6g} {REST_KICK_EDGE:.6g} "
               f"{REST_KICK_EDGE:.6g} {width:.6g} 1)")
-    data, _ = bench.run(f"rest{name}", f"save vout\ntran 2n {REST_END:.6g} 0 10n", nodes, extra=source)
-    times = data["time"]
-    if times[-1] < REST_END * (1 - 1e-9):
-        raise BenchError(f"rest transient at {name} stopped at {times[-1]:g} s, before {REST_END:g} s")
-    return times, data["v(vout)"]
+    data, _ = bench.run(f"rest{load_name(load)}", f"save vout\ntran 2n {REST_END:.6g} 0 10n", nodes, extra=source)
+    return until(data["time"], data["v(vout)"], REST_END)
+
+
+def until(times, values, end):
+    """The times and values up to end; a run that stops before end fails."""
+    kept = [(time, value) for time, value in zip(times, values) if time <= end * (1 + 1e-9)]
+    if not kept or kept[-1][0] < end * (1 - 1e-9):
+        raise BenchError(f"the transient stops before {end:g} s")
+    return [time for time, _ in kept], [value for _, value in kept]
 
 
 def rest_half(times, vout, start, end):
     """(settling time, swings) of VOUT from the edge at start to end, judged against its value at end."""
-    kept = [(time, value) for time, value in zip(times, vout) if time <= end * (1 + 1e-9)]
-    if not kept or kept[-1][0] < end * (1 - 1e-9):
-        raise BenchError(f"the rest transient does not reach {end:g} s")
-    times, vout = [time for time, _ in kept], [value for _, value in kept]
+    times, vout = until(times, vout, end)
     return (benchcalc.settling_time(times, vout, start, REST_BAND),
             benchcalc.swings(times, vout, start, REST_SWING_SHARE))
 

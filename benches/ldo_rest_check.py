@@ -25,17 +25,11 @@ def compare(corner_name, load, work):
     state = bench.start()
     data = bench.sweep("load", state, "viset", load, ldo_bench.LOAD_STEP)
     nodes = benchcalc.node_voltages(data)
-    name = f"{load * 1e3:g}mA".replace(".", "p")
-    outer, _ = bench.run(f"outer{name}", "alter vprobe acmag = 1\nac dec 40 10 1e9", nodes)
-    outer_ugf, outer_margin, _, _ = ldo_bench.loop_margins(outer, "v(vsense)")
-    inner, _ = bench.run(f"inner{name}", "alter @v.xdut.vinner[acmag] = 1\nac dec 40 10 1e9",
-                         {**nodes, "xdut.vos": nodes["vout"]}, cells=ldo_bench.split_inner_loop(bench.cells))
-    inner_ugf, inner_margin, _, _ = ldo_bench.loop_margins(inner, "v(xdut.vos)")
-    times, vout = ldo_bench.rest_transient(bench, name, load, nodes)
+    (outer_ugf, outer_margin, _, _), (inner_ugf, inner_margin, _, _), _ = ldo_bench.loop_breaks(
+        bench, load, nodes, ldo_bench.split_inner_loop(bench.cells))
     # The kick's half alone; the first extreme follows the kick's edge, so the ringing is read from the
     # kick's end on.
-    kept = [(time, value) for time, value in zip(times, vout) if time <= ldo_bench.REST_RELEASE_AT * (1 + 1e-9)]
-    times, vout = [time for time, _ in kept], [value for _, value in kept]
+    times, vout = ldo_bench.until(*ldo_bench.rest_transient(bench, load, nodes), ldo_bench.REST_RELEASE_AT)
     freq, damping = benchcalc.ringing(times, vout, ldo_bench.REST_KICK_AT + ldo_bench.REST_KICK_EDGE)
     settle, swings = ldo_bench.rest_half(times, vout, ldo_bench.REST_KICK_AT, ldo_bench.REST_RELEASE_AT)
     return {"outer_ugf_hz": outer_ugf, "outer_pm_deg": outer_margin, "inner_ugf_hz": inner_ugf,

@@ -249,6 +249,20 @@ def test_a_rest_transient_that_stops_early_fails():
         ldo_bench.rest_halves(times[:cut], vout[:cut])
 
 
+def test_until_keeps_the_points_up_to_the_end_and_fails_short():
+    times, values = [0.0, 1e-6, 2e-6, 3e-6], [1.0, 2.0, 3.0, 4.0]
+    assert ldo_bench.until(times, values, 2e-6) == ([0.0, 1e-6, 2e-6], [1.0, 2.0, 3.0])
+    with pytest.raises(BenchError):
+        ldo_bench.until(times, values, 3.5e-6)
+    with pytest.raises(BenchError):
+        ldo_bench.until([], [], 1e-6)
+
+
+@pytest.mark.parametrize("load, name", [(10e-3, "10mA"), (0.1e-3, "0p1mA"), (0.0, "0mA")])
+def test_load_names(load, name):
+    assert ldo_bench.load_name(load) == name
+
+
 def test_a_garbled_rest_transient_fails():
     times, vout = kicked(0.5)
     with pytest.raises((BenchError, ValueError)):
