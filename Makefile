@@ -156,6 +156,7 @@ CORE_CORNERS := tt ss_cold ss_hot_fastrc ff_hot ff_cold_slowrc ss_hot_lowbias ff
 JOBS ?= 4
 VDS_TARGETS := 0.1,0.085,0.075,0.06,0.05,0.04,0.03
 REST_CHECK_LOADS := 0 0.0001
+RELEASE_VINS := 1.5,1.8,2.5,3.6
 
 .PHONY: core-runs
 core-runs: netlist
@@ -168,6 +169,8 @@ core-runs: netlist
 	  > $(CORE_RUNS)/loop_schematic.txt; tail -n 1 $(CORE_RUNS)/loop_schematic.txt | grep -q '^Not a sign-off'
 	{ echo "# $(SIM) psrr --schematic --at vdd=1.9,2.5,3.0,3.6 -j $(JOBS)"; $(SIM) psrr --schematic --at vdd=1.9,2.5,3.0,3.6 -j $(JOBS); } \
 	  > $(CORE_RUNS)/psrr_high_vin.txt; tail -n 1 $(CORE_RUNS)/psrr_high_vin.txt | grep -q '^Not a sign-off'
+	{ echo "# $(SIM) release --schematic --at vdd=$(RELEASE_VINS) -j $(JOBS)"; $(SIM) release --schematic --at vdd=$(RELEASE_VINS) -j $(JOBS); } \
+	  > $(CORE_RUNS)/release_schematic.txt; tail -n 1 $(CORE_RUNS)/release_schematic.txt | grep -q '^Not a sign-off'
 	printf '%s\n' $(CORE_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
 	  '{ echo "# python3 benches/ldo_psrr_split.py {}"; python3 benches/ldo_psrr_split.py {}; } > $(CORE_RUNS)/psrr_split_{}.txt'
 	{ echo "# python3 benches/ldo_psrr_split.py ss_hot_fastrc --vds $(VDS_TARGETS)"; \

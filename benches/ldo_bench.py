@@ -57,6 +57,18 @@ REST_SETTLE = 10e-6
 REST_BAND = 1e-3
 REST_SWINGS = 5
 REST_SWING_SHARE = 0.1
+
+# Full load release: 0.1 to 10 mA in 100 ns at 20 us, held to 120 us and released in 100 ns. VOUT must lie
+# within the specification's 1.164 to 1.236 V for the last 100 us, from 200 us after the load last moved.
+RELEASE_BASE = 0.1e-3
+RELEASE_PEAK = 10e-3
+RELEASE_EDGE = 100e-9
+RELEASE_STEP_AT = 20e-6
+RELEASE_AT = 120e-6
+RELEASE_STILL = 200e-6
+RELEASE_JUDGED = 100e-6
+RELEASE_END = RELEASE_AT + RELEASE_EDGE + RELEASE_STILL + RELEASE_JUDGED
+RELEASE_BAND = (1.164, 1.236)
 NEWTON_STEPS = 4
 IBIAS_START = 1e-6
 START_LOADS = (10e-3, 1e-3, 3e-3, 0.3e-3)
@@ -449,9 +461,40 @@ def rest_figures(halves):
     return {"rest_settle_us": latest * 1e6, "rest_swings": most, "rest_settled": 1 if settled else 0}
 
 
+def release(bench, vdd, base=RELEASE_BASE):
+    state = bench.at_vin(bench.start(), vdd)
+    loads = bench.sweep("load", state, "viset", base, LOAD_STEP)
+    width = RELEASE_AT - RELEASE_STEP_AT - RELEASE_EDGE
+    step = (f"Vstep istep 0 dc 0 pulse(0 {RELEASE_PEAK - base:.6g} {RELEASE_STEP_AT:.6g} "
+            f"{RELEASE_EDGE:.6g} {RELEASE_EDGE:.6g} {width:.6g} 1)\n"
+            "Bstep vout 0 I = v(istep)*tanh(max(v(vout), 0)/0.05)")
+    data, log = bench.run("release", f"save vout\ntran 10n {RELEASE_END:.6g} 0 20n",
+                          benchcalc.node_voltages(loads), extra=step)
+    return {**release_figures(data["time"], data["v(vout)"]), "temp_c": analysis_temp(log)}
+
+
+def release_figures(times, vout):
+    """VOUT's extremes over the judged window after the release, the time after the release at which VOUT
+    last stood outside the band, and 1 when the window lies within the band."""
+    if len(times) != len(vout):
+        raise BenchError(f"the release transient has {len(times)} times for {len(vout)} values")
+    times, vout = until(times, vout, RELEASE_END)
+    still = RELEASE_AT + RELEASE_EDGE
+    late = [value for time, value in zip(times, vout) if time >= still + RELEASE_STILL]
+    if not late:
+        raise BenchError("the release transient has no points in its judged window")
+    if not all(math.isfinite(value) for value in vout):
+        raise BenchError("the release transient holds a value that is not finite")
+    low, high = RELEASE_BAND
+    outside = [time for time, value in zip(times, vout) if time >= still and not low <= value <= high]
+    held = low <= min(late) and max(late) <= high
+    return {"settled": 1 if held else 0, "late_vout_min_v": min(late), "late_vout_max_v": max(late),
+            "outside_until_us": (outside[-1] - still) * 1e6 if outside else 0.0}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=("dc", "psrr", "loop"))
+    parser.add_argument("bench", choices=("dc", "psrr", "loop", "release"))
     arguments = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -462,8 +505,10 @@ def main(argv=None):
             figures = dc(bench)
         elif arguments.bench == "psrr":
             figures = psrr(bench, vdd)
-        else:
+        elif arguments.bench == "loop":
             figures = loop(bench, vdd)
+        else:
+            figures = release(bench, vdd)
     except KeyError as error:
         print(f"error: {error.args[0]} is not set", file=sys.stderr)
         return 2

@@ -99,6 +99,7 @@ From scratch, Newton failed or converged to wrong states at the cold and slow co
 - psrr: ac from 10 Hz to 20 MHz at VIN = 1.5 V and 10 mA. The least rejection from 10 Hz to 1 MHz is psrr_min_db.
 - loop: at 0, 0.1, 0.3, 1, 3 and 10 mA. The outer loop is probed by a voltage source between VOUT and VSENSE. The inner loop is broken by moving the sensors' sources and p-wells from VOUT to a net of their own, in the netlist that signoff hands the bench, with a probe source between the two (design review, finding 10). The phase margin at each load is the lower of the two, taken at the worst downward crossing of unity. Each loop's gain margin is printed beside it, the least -20 log abs(T) where T crosses the negative real axis with abs(T) below one. A crossing with abs(T) above one lies below the crossover and makes the loop conditionally stable, so it is left out. Where no such crossing exists up to 1 GHz, no gain margin is printed. Where the phase does pass -180 degrees with abs(T) above one, the least 20 log abs(T) there is the gain-reduction margin: how far the loop's gain may fall, at a lighter bias or while a stage slews, before that conditionally stable point oscillates (design review, D.6). ``signoff sim`` prints the first 30 figures of a point, so the bench leads with its summaries: pm_min_deg, pm_noload_deg, the rest transient's figures, each loop's least gain margin over the loads (gm_outer_db, gm_inner_db) and gr_db, the least gain-reduction margin of both loops at every load, then each load's two phase margins and the inner loop's gain margin.
 - rest transient, in the loop bench: at each of the six loads the load steps up by 10 % of itself (10 uA at 0 mA) in 10 ns, 1 us into a 41 us run from the operating point, is held for 20 us and steps back at 21 us. Each half is judged against VOUT's value at its own end. Its settling time is the latest time after the edge at which VOUT stood more than 1 mV from that value, and its swings are the half cycles of VOUT about that value that reach a tenth of the largest deviation. rest_settle_us is the latest settling time and rest_swings the most swings over the twelve halves. rest_settled is 1 only when the settling time is 10 us or less, so VOUT stays within 1 mV for the last 10 us of each half, and the swings are five or fewer. A damped pair whose extremes fall by r a half cycle has 1 + floor(ln 0.1 / ln r) swings, so five pass a damping ratio down to about 0.18 and six fail one below about 0.145. The count sees a fast, lightly damped ring that the 1 mV band misses (design review, D.2). The row ``rest_settled`` of our own holds the figure at 1 at both VIN ends.
+- release: from 0.1 mA the load steps to 10 mA in 100 ns at 20 us, is held to 120 us and falls back to 0.1 mA in 100 ns, in a 420.1 us run at VIN = 1.5, 1.8, 2.5 and 3.6 V. The load is the bench's own sink, so it gives way below 0.1 V as the dc load does. VOUT must lie within the specification's 1.164 to 1.236 V from 200 us after the load last moved to the end of the run, and ``settled`` is 1 only then. The bench prints VOUT's extremes over that window (late_vout_min_v, late_vout_max_v) and outside_until_us, the last time after the release at which VOUT stood outside the band. The row ``release_settled`` of our own holds the figure at 1 at all four VIN.
 
 The bench finds the three sensors by their instance names, so the inner-loop split works on the schematic only. An extracted netlist renumbers devices, and the bench then fails rather than skip the split.
 
@@ -202,6 +203,8 @@ The figures come from ``make core-runs``: runs/ldo_core/dc_schematic.txt, psrr_s
      - 4 / 3
 
 VOUT stays within 1.1984 to 1.2100 V, and every point of the dc bench is a valid state. The 30 mismatch samples at tt give 1.187 to 1.217 V (same dc record). PSRR is 47.2 to 56.4 dB, so the row holds with 7.2 dB of margin at its worst corner, ss_hot_fastrc. phase_margin holds 52.3 degrees or more and phase_margin_noload 53.6 degrees or more. After every kick and release VOUT is within 1 mV by 4.4 us, with two to four swings, against the row's 10 us and five. The stretch figure psrr_10meg_db is 20.6 to 33.4 dB against 46 dB, because COUT alone holds VOUT there.
+
+VOUT fails after a full load release. The release bench misses at 18 of its 36 points (runs/ldo_core/release_schematic.txt): at VIN = 1.8 and 2.5 V at seven corners, at 3.6 V at three of them and at ff_cold_slowrc at 1.5 V as well, VOUT never comes back once the load has fallen from 10 to 0.1 mA, and 200 us later it still swings over as much as 0.718 to 2.141 V. The dc figures above hold only for a load that moves slowly.
 
 The swings come from two rings. At 3 and 10 mA the inner loop rings near its phase crossover, at about 25 MHz at ff_cold_highbias and 10 mA, where the magnitude of 1/(1 + T) of the inner loop peaks at 1.86 (both read once from the loop bench's raw files at that point, which are not committed), with its extremes falling by 0.4 to 0.6 a half cycle: a damping near 0.2 to 0.25, less than the 52 to 65 degrees of phase margin would give a two-pole loop, because the phase falls quickly past the crossover. At light load the kick rings near the inner loop's crossover with a damping of 0.52 to 0.65 at ss_hot_lowbias (section Rest transients). The four swings at ff_cold_highbias, VIN = 1.5 V, are the inner loop's ring at 10 mA after the release.
 

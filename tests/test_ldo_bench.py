@@ -269,6 +269,52 @@ def test_a_garbled_rest_transient_fails():
         ldo_bench.rest_halves(times, vout[:-10])
 
 
+# FULL LOAD RELEASE
+def released(late, early=1.2, points=4201):
+    """VOUT at 1.2 V, or early until the judged window, then late within it."""
+    times = [ldo_bench.RELEASE_END * index / (points - 1) for index in range(points)]
+    start = ldo_bench.RELEASE_AT + ldo_bench.RELEASE_EDGE + ldo_bench.RELEASE_STILL
+    late = iter(late)
+    vout = [early if ldo_bench.RELEASE_AT < time < start else 1.2 for time in times]
+    vout = [next(late, 1.2) if time >= start else value for time, value in zip(times, vout)]
+    return times, vout
+
+
+def test_release_held_in_the_band():
+    figures = ldo_bench.release_figures(*released([1.1641, 1.2359]))
+    assert figures["settled"] == 1
+    assert (figures["late_vout_min_v"], figures["late_vout_max_v"]) == (1.1641, 1.2359)
+    assert figures["outside_until_us"] == 0
+
+
+@pytest.mark.parametrize("late", [[1.1639], [1.2361], [1.1639, 1.2361], [1.2361, 1.1639], [1.2, 0.8, 2.0], [2.0, 0.8]])
+def test_release_just_past_the_band_fails_in_both_orders(late):
+    figures = ldo_bench.release_figures(*released(late))
+    assert figures["settled"] == 0
+    assert (figures["late_vout_min_v"], figures["late_vout_max_v"]) == (min(late + [1.2]), max(late + [1.2]))
+    # the last point outside the band lies in the window, at least 200 us after the release
+    assert figures["outside_until_us"] >= ldo_bench.RELEASE_STILL * 1e6
+
+
+def test_release_outside_before_the_window_passes_and_says_until_when():
+    figures = ldo_bench.release_figures(*released([], early=1.3))
+    assert figures["settled"] == 1
+    assert figures["outside_until_us"] == pytest.approx(ldo_bench.RELEASE_STILL * 1e6, abs=0.2)
+
+
+def test_release_that_stops_early_or_is_garbled_fails():
+    times, vout = released([])
+    cut = len(times) * 9 // 10
+    with pytest.raises(BenchError):
+        ldo_bench.release_figures(times[:cut], vout[:cut])
+    with pytest.raises(BenchError):
+        ldo_bench.release_figures(times, vout[:-1])
+    with pytest.raises(BenchError):
+        ldo_bench.release_figures(times, vout[:-1] + [float("nan")])
+    with pytest.raises(BenchError):
+        ldo_bench.release_figures([], [])
+
+
 # DC FIGURES
 def test_dc_extremes_in_both_orders():
     low = dict(GOOD, vout=1.19, vdrv=2.6)

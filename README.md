@@ -4,7 +4,7 @@ ankpsr sizes analog blocks on IHP SG13G2 and proves each choice in ngspice. Its 
 
 The first cell built is `cascode_filter`: the follower MN_CASC, the filter resistor RF (rhigh) and the filter capacitor CF (cap_cmim). Its sizes live in `layout/cascode_filter.toml`, which both the layout generator and the schematic writer read. The design notes are in `doc/`.
 
-The LDO core of `ldo_cascode` is drawn on the schematic (`xschem/ldo_cascode.sch`, written from the `[schematic]` sizes in `layout/ldo_cascode.toml`) and judged by three command benches, `benches/ldo_bench.py dc|psrr|loop`, at every corner (doc/ldo_core.rst). The loop bench judges stability by two loop breaks and by a small load kick in time. The pumps drive the core from averaged models in the bench until they are built, with VDRV charged from the filtered rail VINT.
+The LDO core of `ldo_cascode` is drawn on the schematic (`xschem/ldo_cascode.sch`, written from the `[schematic]` sizes in `layout/ldo_cascode.toml`) and judged by four command benches, `benches/ldo_bench.py dc|psrr|loop|release`, at every corner (doc/ldo_core.rst). The loop bench judges stability by two loop breaks and by a small load kick in time, and the release bench steps the load from 0.1 to 10 mA and back. The pumps drive the core from averaged models in the bench until they are built, with VDRV charged from the filtered rail VINT.
 
 The stage-1 model, `ankpsr model`, predicts the binding rows of the whole LDO from device tables measured with ngspice at every corner (`tables/`), compares four candidate cores, and starts from the hand-sized design in `layout/ldo_cascode.toml` (doc/ldo_model.rst).
 
@@ -42,7 +42,7 @@ These must already be on the machine:
 | `make filter-runs` | reruns the cascode_filter benches and the hand calculation into `runs/cascode_filter/` |
 | `make tables` | measures the device tables of every corner with ngspice into `tables/` |
 | `make model-runs` | reruns the stage-1 model, its PSRR plot and the cell comparison into `runs/model/` and `doc/` |
-| `make core-runs` | reruns the LDO core's dc, psrr and loop benches on the schematic, the PSRR at VIN above the knee, the PSRR split, the PSRR against MN_CASC's VDS and the rest transient against the loop bench into `runs/ldo_core/` |
+| `make core-runs` | reruns the LDO core's dc, psrr, loop and release benches on the schematic, the PSRR at VIN above the knee, the PSRR split, the PSRR against MN_CASC's VDS and the rest transient against the loop bench into `runs/ldo_core/` |
 | `make fault-runs` | reruns the loop bench on copies of the tree with the planted faults on Z (open_z_cap, small_z_cap) into `runs/ldo_core/` |
 
 `.ci/run` installs the Debian packages that the two commands need, runs `make test` and `make signoff` on a fresh clone, fails unless both configurations end in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints `signoff/pending` and the time of each step.
