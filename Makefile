@@ -172,6 +172,8 @@ core-runs: netlist
 	{ echo "# $(SIM) release --schematic --at vdd=$(RELEASE_VINS) -j $(JOBS)"; $(SIM) release --schematic --at vdd=$(RELEASE_VINS) -j $(JOBS); } \
 	  > $(CORE_RUNS)/release_schematic.txt; tail -n 1 $(CORE_RUNS)/release_schematic.txt | grep -q '^Not a sign-off'
 	printf '%s\n' $(CORE_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+	  '{ echo "# python3 benches/ldo_release_check.py {}"; python3 benches/ldo_release_check.py {}; } > $(CORE_RUNS)/release_check_{}.txt'
+	printf '%s\n' $(CORE_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
 	  '{ echo "# python3 benches/ldo_psrr_split.py {}"; python3 benches/ldo_psrr_split.py {}; } > $(CORE_RUNS)/psrr_split_{}.txt'
 	{ echo "# python3 benches/ldo_psrr_split.py ss_hot_fastrc --vds $(VDS_TARGETS)"; \
 	  python3 benches/ldo_psrr_split.py ss_hot_fastrc --vds $(VDS_TARGETS); } > $(CORE_RUNS)/psrr_vds_ss_hot_fastrc.txt

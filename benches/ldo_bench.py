@@ -43,8 +43,8 @@ REPLICA_CURRENT = 100.8e-6
 # may reach REST_SWING_SHARE of its largest deviation. A damped pair whose extremes fall by r a half cycle
 # has 1 + floor(ln 0.1 / ln r) swings at a tenth: five pass it down to a damping ratio of about 0.18
 # (r = 0.56) and six fail it below about 0.145 (r = 0.63). A loop that rings fast but lightly damped
-# settles within REST_SETTLE and is caught by its swings. The core's inner loop rings at 10 mA with its
-# extremes falling by 0.4 to 0.6 a half cycle, three or four swings, so a limit of three failed it.
+# settles within REST_SETTLE and is caught by its swings. Before the sensors' bias change the core's inner
+# loop rang at 10 mA with three or four swings, so a limit of three failed that core.
 REST_LOADS = LOOP_LOADS
 REST_KICK_SHARE = 0.1
 REST_KICK_LEAST = 10e-6

@@ -19,7 +19,7 @@ First review
      - A shunt clamp limited the pump to about 1 pF of flying capacitance, so with RF shorted the pump's own 100 kOhm still filtered VG and the PSRR row moved by less than 1 dB. The short_filter_resistor fault could not fail a correct design.
      - high
      - A stiff pump (two 20 pF flying capacitors in antiphase, about 2.5 kOhm) with VSW folded back and no clamp. With RF shorted the front end at 1 MHz falls from about -12 dB to about -3 dB.
-     - The stage-1 model predicts the RF-shorted curve at every corner (runs/model/ldo_model.txt, doc/ldo_model.rst). With the 2 x 3 pF VBST pump the short costs 1.7 dB at the worst corner (51.8 to 50.1 dB), and 7.5 dB with a 2 x 20 pF pump, so the fault is expected to be a miss for this design. Pending ``ankpsr:fault:short_filter_resistor`` (needs the psrr bench). The filter corner of the built cell is printed at every corner by row ``filter_corner`` (bench ``filter``).
+     - The stage-1 model predicts the RF-shorted curve at every corner (runs/model/ldo_model.txt, doc/ldo_model.rst). With the 2 x 3 pF VBST pump the short costs 1.7 dB at the worst corner (51.8 to 50.1 dB), and 7.5 dB with a 2 x 20 pF pump, so the fault was expected to be a miss for this design. On the schematic the psrr bench catches it at one corner since the sensors' bias change, 38.3 dB at ss_hot_lowbias (finding 13 below, and LDO core of ldo_cascode, section The filter fault). The filter corner of the built cell is printed at every corner by row ``filter_corner`` (bench ``filter``).
    * - 2
      - At ss_hot_fastrc, 1.5 V and 10 mA the pass device and the wiring take 290 to 320 mV of the 264 mV headroom, and only the PSRR row shows it.
      - high
@@ -211,7 +211,7 @@ Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode
      - With VBST held at ac ground, shorting RF raised the PSRR, so short_filter_resistor could never fail spec:psrr. With VBST following VIN the short took it to 22.2 dB.
      - high
      - Every supply-rejection bench of the LDO drives VBST from the averaged pump. The filter benches keep VBST held and say so.
-     - The psrr bench drives VBST from the averaged pump at every corner. The fault short_filter_resistor is planted (tests/faults/short_filter_resistor.patch), and the PSRR split records RF shorted beside the intact core at every corner (runs/ldo_core/psrr_split_*.txt): it moves PSRR by 4.9 to 10.6 dB. The fault is a listed miss, ``ldo_cascode:faults:short_filter_resistor``, because the row still holds with RF shorted, at 40.3 dB at ss_hot_lowbias.
+     - The psrr bench drives VBST from the averaged pump at every corner. The fault short_filter_resistor is planted (tests/faults/short_filter_resistor.patch), and the PSRR split records RF shorted beside the intact core at every corner (runs/ldo_core/psrr_split_*.txt): it moves PSRR by 6.3 to 11.9 dB. signoff's faults check catches the fault on the schematic, at 38.3 dB at ss_hot_lowbias, the one corner below the row.
    * - 14
      - At 0.1 mA the pass device is in weak inversion, so no linear loop inside the current budget follows the ramp; the core undershot by 164 mV.
      - high
@@ -251,7 +251,7 @@ Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode
      - Without the class-AB sensors and the adaptive pull-up the PSRR fell to 24.4 to 30.1 dB.
      - high
      - The full class-AB drive stays.
-     - The core keeps both sensors and the load-adaptive pull-up, and the psrr bench gives 47.2 to 56.4 dB at the nine corners with VDRV charged from VINT (runs/ldo_core/psrr_schematic.txt). ``ldo_cascode:spec:psrr`` is pending until the block has a layout.
+     - The core keeps both sensors and the load-adaptive pull-up, and the psrr bench gives 46.6 to 56.2 dB at the nine corners with VDRV charged from VINT (runs/ldo_core/psrr_schematic.txt). ``ldo_cascode:spec:psrr`` is pending until the block has a layout.
    * - 22
      - A plain doubler put twice VIN's ripple on the drive rail.
      - high
@@ -271,7 +271,7 @@ Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode
      - VDRV left the pull-up 0.22 to 0.28 V at ss_cold with the pass device's body on VSS.
      - high
      - The pass device goes into an isolbox with its body on VOUT.
-     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.19 V (ss_hot_fastrc), in the isolbox it keeps 0.05 to 0.25 V, 0.10 V at ss_cold. On the schematic the pass device's body is on VOUT and VDRV - VPG is 0.51 V or more at 10 mA with VDRV charged from VINT (runs/ldo_core/psrr_schematic.txt). One small isolated NMOS passes signoff's drc, lvs and pex (doc/iso_nmos.rst), with its isolbox read as wells. Pending ``ldo_cascode:spec:psrr`` (no layout) and ``ankpsr:tool:isolbox_junction``.
+     - The model's isolbox choice: with the body on VSS the pull-up lacks up to 0.19 V (ss_hot_fastrc), in the isolbox it keeps 0.05 to 0.25 V, 0.10 V at ss_cold. On the schematic the pass device's body is on VOUT and VDRV - VPG is 0.53 V or more at 10 mA with VDRV charged from VINT (runs/ldo_core/psrr_schematic.txt). One small isolated NMOS passes signoff's drc, lvs and pex (doc/iso_nmos.rst), with its isolbox read as wells. Pending ``ldo_cascode:spec:psrr`` (no layout) and ``ankpsr:tool:isolbox_junction``.
    * - 26
      - A down-kick resting on VDRV couples its ripple onto the pass gate.
      - medium
@@ -296,12 +296,12 @@ Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode
      - With VDRV = VIN + VSWD and 30 % of VIN's ripple on VSWD, the landed core's least PSRR was 38.8 dB at ss_hot_fastrc, and neither VBST's ripple nor a shorted RF moved it by more than 0.6 dB.
      - high
      - VDRV is charged from VINT, the rail that MN_CASC has already filtered: top plates on VINT, bottom plates to min(VINT, 3.6 V - VIN), the load drawn twice from VINT. VINT is a probe pin of the block, so the bench reaches it.
-     - The psrr bench at all nine corners: 47.2 to 56.4 dB (runs/ldo_core/psrr_schematic.txt). The split shows VBST's ripple worth at most 0.1 dB (psrr_split_*.txt), and the VDS study that the row holds down to about 45 mV of MN_CASC's VDS at ss_hot_fastrc (psrr_vds_ss_hot_fastrc.txt). ``ldo_cascode:spec:psrr`` is pending until the block has a layout, and ``ldo_cascode:spec:psrr_real_pump`` until the pump exists.
+     - The psrr bench at all nine corners: 46.6 to 56.2 dB (runs/ldo_core/psrr_schematic.txt). The split shows VBST's ripple worth at most 0.1 dB (psrr_split_*.txt), and the VDS study that the row holds down to about 45 mV of MN_CASC's VDS at ss_hot_fastrc (psrr_vds_ss_hot_fastrc.txt). ``ldo_cascode:spec:psrr`` is pending until the block has a layout, and ``ldo_cascode:spec:psrr_real_pump`` until the pump exists.
    * - 31
      - A swing keyed to VINT would let VDRV reach 3.71 V when the load is released at VIN = 3.6 V.
      - high
      - The swing is min(VINT, 3.6 V - VIN), keyed to VIN above the knee. The bench has no keeper, since it must stay off while the clock runs (D.8). With VDRV at VINT less the pump's drop at VIN = 3.6 V, the outer loop kept only 44.1 to 47.3 degrees at 0.1 mA with 5 pF at the amplifier's output, so that capacitor was doubled to 10 pF.
-     - The dc bench's vdrv_max_v is 3.505 to 3.557 V over every point at all nine corners, a sweep across the knee included (runs/ldo_core/dc_schematic.txt). The loop bench at VIN = 3.6 V with 5 pF: runs/ldo_core/loop_ca5p_3v6.txt; with 10 pF, 58.9 degrees or more (loop_schematic.txt). The load release at VIN = 3.6 V is pending with the soa bench (``ldo_cascode:spec:soa``).
+     - The dc bench's vdrv_max_v is 3.506 to 3.557 V over every point at all nine corners, a sweep across the knee included (runs/ldo_core/dc_schematic.txt). The loop bench at VIN = 3.6 V with 5 pF: runs/ldo_core/loop_ca5p_3v6.txt; with 10 pF, 59.6 degrees or more (loop_schematic.txt). VDRV's peak after a load release at VIN = 3.6 V is pending with the soa bench (``ldo_cascode:spec:soa``).
    * - 32
      - The fold-back knee moved to VIN of about 1.85 V.
      - medium
@@ -316,7 +316,7 @@ Findings 13 to 29 came from probes of four LDO cores behind the landed ``cascode
      - With CZ removed the loop bench reported 59 to 62 degrees while the core oscillated after a small kick.
      - high
      - The loop bench kicks the load by 10 % at each of its six loads at every corner and both VIN ends, holds the kick 20 us and releases it, and the row ``rest_settled`` of our own needs VOUT within 1 mV of each half's end value from 10 us after the edge, with at most five swings (D.2, D.5). The bench also prints each loop's gain margin and the gain-reduction margin (D.6).
-     - Row ``rest_settled``: the intact core settles within 4.37 us with at most four swings everywhere (runs/ldo_core/loop_schematic.txt). Its planted cases open_z_cap and small_z_cap fail the row at all 18 points (loop_open_z_cap.txt, loop_small_z_cap.txt), open_z_cap with 65.7 degrees or more on both loop breaks, and signoff's faults check runs both. The ringing at 0 mA, ss_hot_lowbias, gives the inner loop's margin within 5 degrees (rest_check_ss_hot_lowbias_0.txt, tests/test_ldo_rest_check.py); at 0.1 mA its frequency misses (D.10). ``ldo_cascode:spec:rest_settled`` is pending until the block has a layout.
+     - Row ``rest_settled``: the intact core settles within 4.72 us with at most three swings everywhere (runs/ldo_core/loop_schematic.txt). Its planted cases open_z_cap and small_z_cap fail the row at all 18 points (loop_open_z_cap.txt, loop_small_z_cap.txt), open_z_cap with 63.4 degrees or more on both loop breaks, and signoff's faults check runs both. The ringing at 0 mA, ss_hot_lowbias, gives the inner loop's margin within 4 degrees (rest_check_ss_hot_lowbias_0.txt, tests/test_ldo_rest_check.py); at 0 and 0.1 mA its frequency misses (D.10). ``ldo_cascode:spec:rest_settled`` is pending until the block has a layout.
    * - 35
      - Without a boost the landed core undershoots 653 mV on the 0.1 to 10 mA step at ss_hot_lowbias.
      - high
@@ -346,7 +346,7 @@ The hand-sized start and the model's note were given, with the locked specificat
      - short_filter_resistor was listed as a miss before any bench measured it, and its small cost depends on a cancellation by the drive-rail path.
      - medium
      - The fault stays pending until the psrr bench gives PSRR with RF intact and shorted. The model's 1.7 dB is recorded in the pending row's reason.
-     - The psrr split records RF intact and shorted at every corner (runs/ldo_core/psrr_split_*.txt). A listed miss, ``ldo_cascode:faults:short_filter_resistor``.
+     - The psrr split records RF intact and shorted at every corner (runs/ldo_core/psrr_split_*.txt). signoff's faults check catches the fault at one corner (LDO core of ldo_cascode, section The filter fault).
    * - S.3
      - VDRV's load left out the pull-up's diode (23 uA) and the NMOS sensor's mirror, so the pull-up margin fell to 0.02 V at ss_hot_fastrc.
      - medium
@@ -437,8 +437,8 @@ The core as built on the schematic differs from the plan in six points: the pull
    * - K.11
      - With RF shorted PSRR moves by only 0.3 to 1.5 dB.
      - low
-     - Recorded per corner. With VDRV charged from VINT the short costs 4.9 to 10.6 dB and leaves 40.3 dB at ss_hot_lowbias, still above the row, so the fault is a listed miss.
-     - runs/ldo_core/psrr_split_*.txt, ``ldo_cascode:faults:short_filter_resistor``.
+     - Recorded per corner. Since the sensors' bias change the short costs 6.3 to 11.9 dB and leaves 38.3 dB at ss_hot_lowbias, below the row at that corner only.
+     - runs/ldo_core/psrr_split_*.txt and signoff's faults check.
 
 The review found sound: dropping the pull-up's cascode (its own runs gave 1.4 to 1.9 uS of ripple current per volt of VDRV at 1 MHz, and the device stays saturated with 0.51 V across it), the sensors in isolboxes, VOUT's accuracy at the corners, and the plain long bias mirrors for DC.
 
@@ -465,17 +465,17 @@ The change that charges VDRV from VINT (the bench's pump, the VINT pin, the doub
      - The rest transient passed marginal cores: with CZ at 0.23 of its value the kick rang with a damping near 0.02 in the review's run, yet came within 1 mV in 1.45 us, because the ring was smaller than the band.
      - high
      - rest_settled also needs five or fewer half cycles above a tenth of the largest deviation in each half (a damping of about 0.15 or less fails). The planted case small_z_cap draws CZ at a quarter of its area.
-     - Row ``rest_settled``. small_z_cap at ss_hot_lowbias, 0.1 mA: 21 swings and 2.19 us (runs/ldo_core/rest_small_z_cap.txt), and rest_settled is 0 at all 18 points (loop_small_z_cap.txt). signoff's faults check runs the case.
+     - Row ``rest_settled``. small_z_cap at ss_hot_lowbias, 0.1 mA: eight swings and 0.87 us (runs/ldo_core/rest_small_z_cap.txt), and rest_settled is 0 at all 18 points (loop_small_z_cap.txt). signoff's faults check runs the case.
    * - D.3
      - The keeper diode held VDRV up at VIN = 3.6 V, where the pump idles, so the bench hid how little room the pull-up keeps below VDRV: without the diode VDRV - VPG was 0.328 V at ss_cold, VIN = 3.6 V and 10 mA in the review's run, and no figure showed it.
      - medium
      - The keeper is out of the bench, and the dc bench prints pullup_room_v, the least VDRV - VPG over all its points.
-     - pullup_room_v is 0.299 V or more at all nine corners, least at ss_cold_highbias, and 0.328 V at ss_cold (runs/ldo_core/dc_schematic.txt). No row bounds it.
+     - pullup_room_v is 0.310 V or more at all nine corners, least at ss_cold_highbias, and 0.338 V at ss_cold (runs/ldo_core/dc_schematic.txt). No row bounds it.
    * - D.4
      - The 10 us settling limit can fail a good core whose outer loop is slower: in the review's runs CA at 20 pF settled in 9.56 us and at 30 pF in 12 us, with more phase margin, not less.
      - medium
      - None in this change. The work that lowers the outer loop's crossing at light load (the core-current issue) meets the limit as it stands and must show its settling figure.
-     - Not run here beyond the review's runs, which are not committed. The intact core settles within 4.37 us (runs/ldo_core/loop_schematic.txt).
+     - Not run here beyond the review's runs, which are not committed. The intact core settles within 4.72 us (runs/ldo_core/loop_schematic.txt).
    * - D.5
      - Kicks only at 0, 0.1 and 10 mA, and never released, left the middle loads and the falling edge unseen.
      - medium
@@ -485,7 +485,7 @@ The change that charges VDRV from VINT (the bench's pump, the VINT pin, the doub
      - The inner loop's gain margin is only 7.5 to 13 dB at some loads in the review's runs, and the inner loop is conditionally stable: its phase passes -180 degrees below its crossover, so a cut in its gain could make it oscillate, and no figure showed how much.
      - medium
      - The loop bench prints each loop's least gain margin and gr_db, the least gain-reduction margin. No row of the specification bounds either, so they are printed, not judged. The core is not changed here.
-     - Inner gain margin 8.2 dB or more, outer 13.2 dB or more, gain-reduction margin 9.4 dB or more, the inner loop's at 0 mA (runs/ldo_core/loop_schematic.txt). At 3 and 10 mA the inner loop rings with a damping near 0.2 to 0.25 in the rest transient, three or four swings (doc/ldo_core.rst).
+     - Inner gain margin 9.8 dB or more, outer 12.0 dB or more, gain-reduction margin 8.7 dB or more, the inner loop's at 0 mA (runs/ldo_core/loop_schematic.txt). The rest transient shows at most three swings.
    * - D.7
      - Doubling CA costs the load step and area: in the review's step run without a boost at ss_hot_lowbias the undershoot stayed at 653 mV, the release peak rose from 1.3041 to 1.3123 V, the settling after the step from 7.65 to 8.49 us and after the release from 13.6 to 16.6 us, VA slews half as fast, and the second capacitor adds 3329 um2 of MIM.
      - medium
@@ -495,7 +495,7 @@ The change that charges VDRV from VINT (the bench's pump, the VINT pin, the doub
      - Above the knee VSWD = 3.6 V - VIN follows VIN, so VDRV carries VIN's ripple again; in the review's runs PSRR at ss_hot_fastrc was 44.4 dB at 1.9 V and 43.5 dB at 2.5 V, and with the keeper diode 40.3 dB at 3.6 V against 63.3 dB without it.
      - medium
      - The psrr bench is also run at VIN = 1.9, 2.5, 3.0 and 3.6 V, outside the row. The keeper must stay off while the clock runs.
-     - 42.6 dB or more at all nine corners and those four VINs, least at ss_hot_fastrc and 3.0 V (runs/ldo_core/psrr_high_vin.txt). ``ankpsr:review:keeper_clock`` for the keeper.
+     - 42.2 dB or more at all nine corners and those four VINs, least at ss_hot_fastrc and 3.0 V (runs/ldo_core/psrr_high_vin.txt). ``ankpsr:review:keeper_clock`` for the keeper.
    * - D.9
      - The bench's pump has 2 x 24 pF against the plan's 2 x 18 pF, and the drive draws 124 to 142 uA from VINT at 10 mA in the review's runs, so the bench's VDRV is stiffer than the plan's pump would make it.
      - low
@@ -510,10 +510,28 @@ The change that charges VDRV from VINT (the bench's pump, the VINT pin, the doub
      - vdrv_max_v was taken at the dc bench's few VIN points, while VDRV peaks at the knee at 0 mA, between them.
      - low
      - The dc bench sweeps VIN from 1.80 to 1.95 V by 10 mV at 0 mA and adds VIN = 3.3 V to its load points.
-     - vdrv_max_v 3.505 to 3.557 V (runs/ldo_core/dc_schematic.txt).
+     - vdrv_max_v 3.506 to 3.557 V (runs/ldo_core/dc_schematic.txt).
    * - D.12
      - The VINT probe pin and the planted cases on Z are not in the plan's tables of pins and faults.
      - low
      - The plan is not the project's to edit; the closing note of this work names the gap.
      - Not covered in the plan.
 
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L.1
+     - A full 10 to 0.1 mA release left VOUT in a limit cycle at 18 of 36 points.
+     - high
+     - Sensors' bias filter 10 to 1 pF, its top and bottom currents equal.
+     - Row ``release_settled``, met at all 36 (runs/ldo_core/release_schematic.txt).

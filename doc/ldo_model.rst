@@ -175,7 +175,7 @@ The drive study (runs/model/study_drive.txt) shows the trade that sets the senso
 Front end and the filter fault
 ------------------------------
 
-With the 2 x 3 pF VBST pump (16.7 kOhm), shorting RF raises the VBST path to 0.078 to 0.106 of VIN at VINT. Its pole with CF lies at 125 to 152 kHz, so the path stays in quadrature and the front end rises by only 0.6 to 2.0 dB. At the worst corner (ss_hot_lowbias) the predicted PSRR falls from 51.8 dB to 50.1 dB with RF shorted and VBST following VIN, and with the plan's 2 x 20 pF pump it would read 44.3 dB. The short_filter_resistor fault therefore cannot take this design below the 40 dB row, and it stays pending and is expected to be a miss. The design keeps its margin, and the pump is not stiffened to catch the fault.
+With the 2 x 3 pF VBST pump (16.7 kOhm), shorting RF raises the VBST path to 0.078 to 0.106 of VIN at VINT. Its pole with CF lies at 125 to 152 kHz, so the path stays in quadrature and the front end rises by only 0.6 to 2.0 dB. At the worst corner (ss_hot_lowbias) the predicted PSRR falls from 51.8 dB to 50.1 dB with RF shorted and VBST following VIN, and with the plan's 2 x 20 pF pump it would read 44.3 dB. By the model, the short_filter_resistor fault therefore cannot take this design below the 40 dB row. The design keeps its margin, and the pump is not stiffened to catch the fault. The schematic's psrr bench disagrees at one corner (LDO core of ldo_cascode, section The filter fault).
 
 Holding VBST at ac ground changes the predicted PSRR by at most 0.4 dB, because the light pump's VBST path is small (design review, finding 13).
 
@@ -258,7 +258,7 @@ The first sizings of the three rival cores are printed by the same code and are 
 Misses and open points
 ----------------------
 
-- short_filter_resistor: predicted to cost 1.7 dB at the worst corner, so it cannot fail spec:psrr for this design.
+- short_filter_resistor: predicted to cost 1.7 dB at the worst corner, so the model does not see it fail spec:psrr. On the schematic it costs 6.3 to 11.9 dB and fails the row at ss_hot_lowbias (LDO core of ldo_cascode, section The filter fault), so the model misses this path too.
 - Phase margin: 45.7 degrees against 45, at ff_cold_highbias and 0.1 mA.
 - PSRR: the model predicts 51.8 dB where the probe of a similar core simulated 41.4 dB. The frozen-gate figures lie within 4.1 dB, so the model's loop and drive-rail paths are the optimistic part.
 - The model's undershoot without the boost (679 mV) is more than three times the probe's 203 mV, so the large-signal drive is only as good as its boost model. The step bench is the judge.

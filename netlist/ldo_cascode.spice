@@ -29,10 +29,10 @@ XPU1 VPG PG VDRV VDRV sg13_hv_pmos w=10u l=1u ng=1 m=20
 XBUF VSS Z VPG VPG sg13_hv_pmos w=10u l=0.45u ng=1 m=20
 XRS PS VPG VOUT VOUT sg13_hv_nmos w=7u l=0.45u ng=1 m=1
 XPS PS PS VDRV VDRV sg13_hv_pmos w=20u l=2u ng=1 m=1
-XPSN VBN PSF VDRV VDRV sg13_hv_pmos w=30u l=2u ng=1 m=1
+XPSN VBN PSF VDRV VDRV sg13_hv_pmos w=20u l=2u ng=1 m=1
 XPSP NSD PSF VDRV VDRV sg13_hv_pmos w=20u l=2u ng=1 m=1
 XRSF PS PSF VSS rhigh w=0.5e-6 l=309e-6 m=1 b=0
-XCSF PSF VDRV cap_cmim w=57.7e-6 l=57.7e-6 m=2
+XCSF PSF VDRV cap_cmim w=25.8e-6 l=25.8e-6 m=1
 XNSD NSD NSD VSS VSS sg13_hv_nmos w=20u l=2u ng=1 m=1
 XNSP VBP NSD VSS VSS sg13_hv_nmos w=20u l=2u ng=1 m=1
 XDN DNM VBN VO VO sg13_hv_nmos w=20u l=2u ng=1 m=1

@@ -227,7 +227,7 @@ C {lab_pin.sym} 380 -350 0 1 {name=l_PS_d lab=PS}
 N 380 -430 380 -450 {lab=VDRV}
 C {lab_pin.sym} 380 -450 0 1 {name=l_PS_s lab=VDRV}
 N 380 -400 380 -430 {lab=VDRV}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -400 0 0 {name=PSN l=2u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -400 0 0 {name=PSN l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 600 -400 580 -400 {lab=PSF}
 C {lab_pin.sym} 580 -400 0 0 {name=l_PSN_g lab=PSF}
 N 640 -370 640 -350 {lab=VBN}
@@ -248,7 +248,7 @@ N 1140 -430 1140 -450 {lab=PS}
 C {lab_pin.sym} 1140 -450 0 1 {name=l_RSF_p lab=PS}
 N 1140 -370 1140 -350 {lab=PSF}
 C {lab_pin.sym} 1140 -350 0 1 {name=l_RSF_m lab=PSF}
-C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 {name=CSF model=cap_cmim w=57.7e-6 l=57.7e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 {name=CSF model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 N 1400 -430 1400 -450 {lab=PSF}
 C {lab_pin.sym} 1400 -450 0 1 {name=l_CSF_p lab=PSF}
 N 1400 -370 1400 -350 {lab=VDRV}

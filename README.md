@@ -42,7 +42,7 @@ These must already be on the machine:
 | `make filter-runs` | reruns the cascode_filter benches and the hand calculation into `runs/cascode_filter/` |
 | `make tables` | measures the device tables of every corner with ngspice into `tables/` |
 | `make model-runs` | reruns the stage-1 model, its PSRR plot and the cell comparison into `runs/model/` and `doc/` |
-| `make core-runs` | reruns the LDO core's dc, psrr, loop and release benches on the schematic, the PSRR at VIN above the knee, the PSRR split, the PSRR against MN_CASC's VDS and the rest transient against the loop bench into `runs/ldo_core/` |
+| `make core-runs` | reruns the LDO core's dc, psrr, loop and release benches on the schematic, the release to 0 mA and behind a weaker VDRV pump, the PSRR at VIN above the knee, the PSRR split, the PSRR against MN_CASC's VDS and the rest transient against the loop bench into `runs/ldo_core/` |
 | `make fault-runs` | reruns the loop bench on copies of the tree with the planted faults on Z (open_z_cap, small_z_cap) into `runs/ldo_core/` |
 
 `.ci/run` installs the Debian packages that the two commands need, runs `make test` and `make signoff` on a fresh clone, fails unless both configurations end in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints `signoff/pending` and the time of each step.
