@@ -104,7 +104,7 @@ From scratch, Newton failed or converged to wrong states at the cold and slow co
 
 ``benches/ldo_release_check.py`` runs the release bench at one corner and the same four VIN twice more, outside sign-off: released to 0 mA, where only the bleeder loads VOUT and the pass device's pole is lowest, and released to 0.1 mA behind a VDRV pump of 2 x 18 pF, the plan's flying capacitors, in place of the bench's 2 x 24 pF.
 
-The bench finds the three sensors by their instance names, so the inner-loop split works on the schematic only. An extracted netlist renumbers devices, and the bench then fails rather than skip the split.
+The loop bench finds the three sensors by their instance names, so the inner-loop split works on the schematic only. An extracted netlist renumbers devices, and the bench then fails rather than skip the split.
 
 Results on the schematic
 ------------------------
